@@ -1,0 +1,131 @@
+KAYPUL timer and phases from power-up
+
+* RUN LENGTH
+* Nine expected periods at the corner's harvester voltage (0.3 V slow, 0.35 V typical, 0.5 V fast).
+.param period = {vdd < 0.32 ? 0.9m : (vdd > 0.45 ? 7u : 54u)}
+.csparam tstop = {9 * period}
+.csparam tmax = {period / 400}
+.csparam vopen = {vdd}
+
+* HARVESTER
+vsrc src 0 pwl(0 0 10u {vdd})
+rsrc src vin 10k
+xdecap vin 0 kp_decap
+
+* TIMER AND PHASES
+xtimer vin ck 0 kp_timer
+xphase vin ck p1 p2 q1 q2 0 kp_phase
+
+* LOADS
+* 20 pF of flying capacitors and 2 pF of their bottom plates on each phase
+xfly1 p1 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=27.5 m=12 mult=12
+xplate1 p1 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=16.43 m=2 mult=2
+xfly2 p2 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=27.5 m=12 mult=12
+xplate2 p2 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=16.43 m=2 mult=2
+* 0.5 pF standing for the bootstrapped driver inputs
+xdriver1 q1 0 sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+xdriver2 q2 0 sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+
+.control
+set num_threads=1
+save v(vin) v(ck) v(p1) v(p2) v(q1) v(q2) i(vsrc)
+tran 10n $&tstop 0 $&tmax
+
+* LEVELS
+let last = length(time) - 1
+let vtop = v(vin)[last]
+let half = vtop / 2
+let low = 0.1 * vtop
+let high = 0.9 * vtop
+
+* PERIOD
+let tfirst = -1
+let t3 = -1
+let t4 = -1
+let t6 = -1
+meas tran tfirst when v(ck)=$&half rise=1
+meas tran t3 when v(ck)=$&half rise=3
+meas tran t4 when v(ck)=$&half rise=4
+meas tran t6 when v(ck)=$&half rise=6
+if t6 > 0
+  let period = (t6 - t3) / 3
+  let halfper = period / 2
+  let start_periods = tfirst / period
+  let f_ck_khz = 1e-3 / period
+  echo "start_periods = $&start_periods"
+  echo "f_ck_khz = $&f_ck_khz"
+
+* GAPS
+* The period from the fourth ck rise holds, in order: q2 fall, p2 fall, p1 rise, q1 rise,
+* q1 fall, p1 fall, p2 rise, q2 rise.
+  let q2f = -1
+  let p2f = -1
+  let p1r = -1
+  let q1r = -1
+  let q1f = -1
+  let p1f = -1
+  let p2r = -1
+  let q2r = -1
+  meas tran q2f when v(q2)=$&half fall=1 from=$&t4
+  meas tran p2f when v(p2)=$&half fall=1 from=$&t4
+  meas tran p1r when v(p1)=$&half rise=1 from=$&t4
+  meas tran q1r when v(q1)=$&half rise=1 from=$&t4
+  meas tran q1f when v(q1)=$&half fall=1 from=$&t4
+  meas tran p1f when v(p1)=$&half fall=1 from=$&t4
+  meas tran p2r when v(p2)=$&half rise=1 from=$&t4
+  meas tran q2r when v(q2)=$&half rise=1 from=$&t4
+  if q2r > 0
+    let gaps = vector(6)
+    let gaps[0] = p2f - q2f
+    let gaps[1] = p1r - p2f
+    let gaps[2] = q1r - p1r
+    let gaps[3] = p1f - q1f
+    let gaps[4] = p2r - p1f
+    let gaps[5] = q2r - p2r
+    let gap_pct = 100 * minimum(gaps) / halfper
+    if q2f > q2r
+      let gap_pct = -100
+    end
+    echo "gap_pct = $&gap_pct"
+  end
+
+* EDGES
+  let r1a = -1
+  let r1b = -1
+  let f1a = -1
+  let f1b = -1
+  let r2a = -1
+  let r2b = -1
+  let f2a = -1
+  let f2b = -1
+  meas tran r1a when v(p1)=$&low rise=1 from=$&t4
+  meas tran r1b when v(p1)=$&high rise=1 from=$&t4
+  meas tran f1a when v(p1)=$&high fall=1 from=$&t4
+  meas tran f1b when v(p1)=$&low fall=1 from=$&t4
+  meas tran r2a when v(p2)=$&low rise=1 from=$&t4
+  meas tran r2b when v(p2)=$&high rise=1 from=$&t4
+  meas tran f2a when v(p2)=$&high fall=1 from=$&t4
+  meas tran f2b when v(p2)=$&low fall=1 from=$&t4
+  if f2b > 0
+    let edges = vector(4)
+    let edges[0] = r1b - r1a
+    let edges[1] = f1b - f1a
+    let edges[2] = r2b - r2a
+    let edges[3] = f2b - f2a
+    let edge_pct = 100 * maximum(edges) / halfper
+    echo "edge_pct = $&edge_pct"
+  end
+
+* CURRENT
+* Three whole periods; the loads take C V f from VIN on every rising edge of p1 and p2.
+  let iavg = 0
+  let vavg = 0
+  meas tran iavg avg i(vsrc) from=$&t3 to=$&t6
+  meas tran vavg avg v(vin) from=$&t3 to=$&t6
+  let i_in_na = -1e9 * iavg
+  let i_logic_na = i_in_na - 1e9 * 2 * 22e-12 * vavg / period
+  echo "i_in_na = $&i_in_na"
+  echo "i_logic_na = $&i_logic_na"
+end
+.endc
+.end

@@ -1,0 +1,135 @@
+KAYPUL whole chain fires from storage preset just below its threshold
+
+* HARVESTER
+.param harvest=1
+vcell cell 0 {harvest*vdd}
+rcell cell vin 10k
+
+* IP
+.include ../ip/kaypul.spice
+x1 vin vst fire outp outn 0 kaypul
+
+* THRESHOLD SEARCH
+* the first run pulls storage up through rfind at 200 mV/ms while the chain pumps
+.param vinit=0.95 rfind=100k
+vfind find 0 pwl(0 0.95 2m 1.35)
+rfind find vst {rfind}
+
+* SEED
+* 1 V step at switch closure through 4 fF puts about 1 mV across the tank
+bseed seed 0 v = 1/(1+exp(-(v(x1.xgate.gate)-0.5*max(v(x1.xgate.bias),0.4))/0.005))
+rseed seed seedr 1k
+cseed seedr outp 4f
+
+* STEP CONTROL
+* breakpoints every 20 ps over 1 us from just before the burst, 20 a carrier cycle, which the tank needs to ring
+.param tick=1
+vtick tick 0 pulse(0 1m {tick} 1p 1p 39p 80p 12500)
+rtick tick 0 1meg
+
+.ic v(vst)={vinit} v(x1.xschmitt.state)=0
+
+.control
+set num_threads=1
+set filetype=binary
+
+* FIRST RUN
+save vst fire
+stop when v(fire) > 0.5
+stop after 200000
+tran 10n 2m 0 1u
+let lastfire = fire[length(fire)-1]
+if lastfire < 0.5
+  echo "whole: storage reached 1.35 V without firing"
+  set vpre = 0
+else
+  let vh = vst[length(vst)-1]
+  echo "vh_search = $&vh"
+  let vpre = vh-0.005
+  set vpre = "$&vpre"
+end
+
+* SECOND RUN
+* the chain pumps from 5 mV below the threshold until the tail's gate starts to rise
+destroy all
+delete all
+alterparam harvest=1
+alterparam rfind=1e15
+alterparam vinit=$vpre
+reset
+save all
+stop when v(x1.xgate.gate) > 0.1
+stop after 200000
+tran 10n 50m 0 1u
+write pump.raw
+let lastgate = v(x1.xgate.gate)[length(time)-1]
+set tfire = 0
+if lastgate > 0.1
+  let tfire = time[length(time)-1]
+  set tfire = "$&tfire"
+  let tus = 1e6*tfire
+  echo "t_gate_us = $&tus"
+end
+
+* THIRD RUN
+* the same again with fine steps from 100 ns before the gate rose, through the burst
+destroy all
+delete all
+let tick = 1
+let tfv = $tfire
+if tfv > 0
+  let tick = tfv-100n
+end
+alterparam tick=$&tick
+reset
+save vst fire vin outp outn tail seed x1.ref x1.xgate.gate x1.xgate.bias x1.xcoil.midp x1.xcoil.midn
+stop when v(x1.xgate.gate) > 0.1
+stop after 200000
+tran 10n 50m 0 1u
+let lastgate = v(x1.xgate.gate)[length(time)-1]
+if lastgate > 0.1
+  let tend = time[length(time)-1]+0.9u
+  delete all
+  stop when v(fire) < 0.1
+  stop when time > $&tend
+  resume
+end
+write burst.raw
+
+* FIRED
+* counts only a closure after storage rose above its preset
+let vabove = $vpre+0.001
+let t_above = -1
+meas tran t_above when v(vst)=vabove rise=1
+let t_close = -1
+if t_above > 0
+  meas tran gatemax max v(x1.xgate.gate) from=t_above
+  let gatemid = 0.5*gatemax
+  meas tran t_close when v(x1.xgate.gate)=gatemid rise=1 from=t_above
+end
+let fired = 0
+if t_above > 0
+  if t_close > t_above
+    let fired = 1
+  end
+end
+echo "fired = $&fired"
+
+* STORAGE AT CLOSURE
+if fired > 0
+  let before = t_close-1p
+  meas tran vst_fire find v(vst) at=before
+  echo "vst_fire = $&vst_fire"
+  let lead = 1e9*(t_close-tick)
+  echo "tick_lead_ns = $&lead"
+end
+
+* INPUT DIP
+if t_above > 0
+  meas tran vin_avg avg v(vin) from=5u to=t_above
+  meas tran vin_min min v(vin) from=5u to=t_above
+  let vin_dip_pct = 100*(vin_avg-vin_min)/vin_avg
+  echo "vin_dip_pct = $&vin_dip_pct"
+end
+.endc
+.end

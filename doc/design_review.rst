@@ -1,0 +1,80 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, and a second review of the plan followed. The reviewers worked concrete cases through the plan by hand. Nothing was simulated in either review. Each finding below states the failing case, how serious it was, what the plan or the design does about it, and which row, bench figure or run covers it now. A finding with no test yet says so.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Slow corner, 0 C, 0.3 V. The timer and so the chain's output conductance fall by about 30 from typical, and a Schmitt trigger biased at 1 to 2 nA holds storage near 0.7 to 0.9 V, below VH.
+     - high
+     - The Schmitt trigger's idle bias comes from the same leakage element as the timer (nfet_05v0_nvt at Vgs = 0), so both fall together. The chain's current at VH must be at least three times the storage load at every corner.
+     - Row ``bursts`` (whole chain fires at every corner) and ``mc_fires``. The project's own row ``charge_fires`` charges storage from 0 V with no more than the chain's current.
+   * - R2
+     - Fast corner, low MIM, VH and VL each inside tolerance but 0.22 V apart. The burst lasts about 205 ns, and a tail gated at VST gives too little current near VL to hold 200 mVpp.
+     - high
+     - VH and VL come from one reference through a matched divider, so their difference holds. The tail is a current source biased from that reference, not from VST.
+     - Rows ``osc_hold`` and ``mc_osc_hold``. Bench figures ``burst.vh``, ``burst.vl`` and ``burst.i_burst_ma``.
+   * - R3
+     - Typical, near VH. A boost pulse that ends only with its phase lets C4 take back charge from storage as the phase falls.
+     - high
+     - kp_phase makes q1 inside p1 and q2 inside p2, and the drivers and pre-boost run from q, with every q-to-p gap at least 5 % of the half period.
+     - Bench figure ``timer.gap_pct``. The storage gain per cycle in ``pump.dv_cycle_mv`` and row ``chain_start``.
+   * - R4
+     - Every corner. The tank rings down in 1.3 ns, so a seed set at time zero is gone long before the switch closes.
+     - high
+     - The burst and whole benches inject the 1 mV seed at closure, through a 4 fF bench capacitor driven by a step that follows the tail's gate.
+     - Benches ``burst`` and ``whole`` (rows ``osc_start``, ``mc_osc_start``).
+   * - R5
+     - Every corner. A storage preset inside the hysteresis window lets an operating point settle with fire high, so fired passes even when VH is out of reach.
+     - medium
+     - The whole bench sets the Schmitt trigger's state low with ``.ic``, counts fired only after storage rose 1 mV above its preset and the tail's gate then rose, and fails a run whose operating point fell back to a transient one.
+     - Row ``bursts_typical`` and ``bursts``. The run log check in the whole bench's post step.
+   * - R6
+     - Typical, 0.35 V. A timer anywhere in the old tolerance puts the interval or the power outside the specification.
+     - medium
+     - The timer is budgeted at 20 kHz, from 14 to 28 kHz at typical.
+     - Bench figure ``timer.f_ck_khz``. The model rows are not written yet and stand in the pending list.
+   * - R7
+     - Typical near VL and slow. On the p2 edge VIN supplies three flying-capacitor charges at once, a dip of 10 to 19 % on 200 pF.
+     - medium
+     - kp_decap is 500 pF of MIM, and the dip is budgeted at 5 % at typical and slow.
+     - Bench figure ``whole.vin_dip_pct``.
+   * - R8
+     - Slow corner. With a nominal storage capacitance the model's energy is off by 11.5 % from the MIM corner alone.
+     - medium
+     - The model bench is to simulate the storage capacitance at its corner and subtract the cut-off droop from VL.
+     - No test yet. The model is not written, and row ``energy_agreement`` stands in the pending list.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - Typical, storage from 0 V. The cold-start bench ends after 20 periods below 90 mV, so a fire that is wrongly high between 0.3 and 0.6 V would stall the chain unseen, and the tail's gate stays low because kp_gate runs from VST.
+     - high
+     - The Schmitt trigger's reset state dominates while VST is too low to bias it. A bench charges storage from 0 V to VH through the Schmitt trigger, gate and oscillator with no more than the chain's current, and requires a burst.
+     - The project's own row ``charge_fires``, and the tail's gate before firing in ``charge.gate_max_pre``.
+   * - S2
+     - Any corner. The plan's amplitude formula counted the full tail current through the tank resistance, twice the real (2/pi) I Rp, so 0.8 mA gives about 150 mVpp at its lower limit.
+     - high
+     - The tail current is raised to about 1 mA and the amplitude is taken as (2/pi) I Rp, so 1 mA gives about 195 mV differential peak for a fully switched pair.
+     - Rows ``osc_start`` and ``osc_hold``, and bench figure ``burst.i_burst_ma``.

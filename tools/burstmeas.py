@@ -1,0 +1,134 @@
+#!/usr/bin/env python3
+"""Start-up, hold and carrier of a burst, from an ngspice raw file."""
+
+import argparse
+import os
+import sys
+
+import numpy as np
+
+from vstress import StressError, read_raw, voltage_lookup
+
+THRESHOLD_VPP = 0.2
+
+
+class BurstError(Exception):
+    pass
+
+
+def rising_crossings(time, wave, level):
+    above = wave >= level
+    index = np.nonzero(~above[:-1] & above[1:])[0]
+    share = (level - wave[index]) / (wave[index + 1] - wave[index])
+    return time[index] + share * (time[index + 1] - time[index])
+
+
+def closure_time(time, gate):
+    """First rise of the tail's gate through half its final (burst) value."""
+    final = np.max(gate)
+    if final <= 0:
+        raise BurstError("the tail's gate never rises")
+    # the settled value is the level the gate holds longest in its top half
+    grid = np.linspace(time[0], time[-1], 200001)
+    resampled = np.interp(grid, time, gate)
+    settled = np.median(resampled[resampled > 0.5 * final])
+    crossings = rising_crossings(time, gate, 0.5 * settled)
+    if crossings.size == 0:
+        raise BurstError("the tail's gate never crosses half its final value")
+    return crossings[0], settled
+
+
+def carrier_period(time, difference, after):
+    crossings = rising_crossings(time, difference, 0.0)
+    crossings = crossings[crossings > after]
+    if crossings.size < 12:
+        return None
+    # the cycles of largest swing, away from the seed and the tail-off
+    grid_peak = time[np.argmax(np.abs(difference) * (time > after))]
+    near = crossings[np.argsort(np.abs(crossings - grid_peak))[:41]]
+    near = np.sort(near)
+    return (near[-1] - near[0]) / (near.size - 1)
+
+
+def measure(time, outp, outn, gate, vst=None, threshold=THRESHOLD_VPP):
+    if time.size < 3 or np.any(np.diff(time) < 0):
+        raise BurstError("time is not increasing")
+    t_close, settled = closure_time(time, gate)
+    difference = outp - outn
+    period = carrier_period(time, difference, t_close)
+    result = {"t_close": t_close, "gate_final": settled}
+    if vst is not None:
+        before = max(time[0], t_close - 1e-12)
+        result["vst_fire"] = float(np.interp(before, time, vst))
+    if period is None:
+        return result
+    result["f_carrier"] = 1.0 / period
+
+    # one carrier period per window, from closure on
+    edges = np.arange(t_close, time[-1], period)
+    grid = np.linspace(t_close, edges[-1], (edges.size - 1) * 64 + 1)
+    wave = np.interp(grid, time, difference).reshape(-1)
+    swings = []
+    for k in range(edges.size - 1):
+        window = wave[k * 64:(k + 1) * 64 + 1]
+        inside = (time > edges[k]) & (time < edges[k + 1])
+        values = np.concatenate([window, difference[inside]])
+        swings.append(values.max() - values.min())
+    swings = np.array(swings)
+    high = np.nonzero(swings >= threshold)[0]
+    if high.size == 0:
+        return result
+    first = high[0]
+    result["t_start"] = edges[first + 1] - t_close
+    low = np.nonzero(swings[first:] < threshold)[0]
+    end = edges[first + low[0]] if low.size else edges[-1]
+    result["t_hold"] = end - edges[first + 1]
+    result["held_to_end"] = low.size == 0
+    return result
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    directory = os.environ.get("SIGNOFF_DIR", ".")
+    parser.add_argument("--raw", default=os.path.join(directory, "burst.raw"))
+    parser.add_argument("--outp", default="outp")
+    parser.add_argument("--outn", default="outn")
+    parser.add_argument("--gate", required=True)
+    parser.add_argument("--vst")
+    args = parser.parse_args(argv)
+
+    try:
+        names, values = read_raw(args.raw)
+        lookup = voltage_lookup(names)
+        missing = [n for n in ["time", args.outp, args.outn, args.gate] + ([args.vst] if args.vst else [])
+                   if n.lower() not in lookup]
+        if missing:
+            raise BurstError(f"not in the raw file: {', '.join(missing)}")
+        column = lambda name: values[:, lookup[name.lower()]]
+        result = measure(column("time"), column(args.outp), column(args.outn), column(args.gate),
+                         column(args.vst) if args.vst else None)
+    except (StressError, BurstError) as error:
+        print(f"burstmeas: {error}", file=sys.stderr)
+        return 2
+
+    print(f"closure at {result['t_close'] * 1e9:.3f} ns, tail gate settles at {result['gate_final']:.4f} V")
+    if "vst_fire" in result:
+        print(f"vst_fire = {result['vst_fire']:.4f}")
+    if "f_carrier" not in result:
+        print("no carrier after closure: t_start and f_carrier not measured")
+        print("t_hold = 0")
+        return 0
+    print(f"f_carrier = {result['f_carrier'] * 1e-9:.4f}")
+    if "t_start" not in result:
+        print(f"the carrier never reaches {THRESHOLD_VPP * 1e3:.0f} mVpp: t_start not measured")
+        print("t_hold = 0")
+        return 0
+    print(f"t_start = {result['t_start'] * 1e9:.3f}")
+    print(f"t_hold = {result['t_hold'] * 1e9:.3f}")
+    if result["held_to_end"]:
+        print("the carrier was still above the threshold when the record ended")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
