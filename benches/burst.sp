@@ -1,9 +1,9 @@
 KAYPUL burst from Schmitt trigger to oscillator
 
 * CHARGER
-* 20 us time constant toward 1.20 V: VST passes VH about 50 us after the start at about 2 mV/us
-vcharge charge 0 1.20
-rcharge charge vst 20k
+* about 40 nA into storage near VH from 1.10 V; the control section lowers the resistor for the burst
+vcharge charge 0 1.25
+rcharge charge vst 2.5meg
 xstore vst 0 kp_storage
 vsense vst vblock 0
 
@@ -15,8 +15,8 @@ xosc outp outn tailo 0 kp_osc
 xcoil outp outn vst kp_coil
 
 * SEED
-* 1 V step at switch closure through 4 fF puts about 1 mV across the tank
-bseed seed 0 v = 1/(1+exp(-(v(xgate.gate)-0.5*v(xgate.bias))/0.005))
+* 1 V step as the tail gate passes 0.25 V, through 4 fF: about 1 mV across the tank
+bseed seed 0 v = 1/(1+exp(-(v(xgate.gate)-0.25)/0.005))
 rseed seed seedr 1k
 cseed seedr outp 4f
 
@@ -25,7 +25,7 @@ cseed seedr outp 4f
 vpace pace 0 pulse(0 1 1 10p 10p 40p 100p 1)
 rpace pace 0 1meg
 
-.ic v(vst)=0.75 v(xschmitt.state)=0
+.ic v(vst)=1.10 v(xschmitt.state)=0
 .nodeset v(xschmitt.state)=0
 
 .control
@@ -42,16 +42,41 @@ else
   echo "idle point fired, no i_idle_na"
 end
 
-* BURST
-tran 5n 200u 0 5n
+* TRIP POINT
+* storage rises at about 40 mV/ms through the upper threshold, near the chain's own rate
+let t_trip = -1
+stop when v(fire) > 0.9
+tran 1u 3m 0 1u
 let half = 0.5*v(vst)
 let overfire = v(fire)-half
+meas tran t_trip when overfire=0 rise=1
+delete all
+if t_trip > 0
+  meas tran vh find v(vst) at=t_trip
+  let t_before = t_trip-1u
+  meas tran ref_trip find v(ref) at=t_before
+  let vh_static = 3.5*ref_trip
+  echo "vh = $&vh"
+  echo "vh_static = $&vh_static"
+else
+  echo "no trip"
+end
+
+* BURST
+* a faster charge (20 kOhm to 1.20 V) for the burst itself, so the comparator flips within nanoseconds
+* and the second run can pace the steps from just before the flip
+alter rcharge 20k
+alter vcharge dc = 1.20
 let t_fire = -1
-meas tran t_fire when overfire=0 rise=1
+stop when v(fire) > 0.9
+tran 5n 200u 0 5n
+meas tran t_fire when v(fire)=0.6 rise=1
+delete all
 if t_fire > 0
   let t_pace = t_fire-20n
-  alter @vpace[pulse] = [ 0 1 $&t_pace 10p 10p 40p 100p 6500 ]
-  tran 5n 200u 0 5n
+  let t_end = t_fire+1u
+  alter @vpace[pulse] = [ 0 1 $&t_pace 10p 10p 40p 100p 10200 ]
+  tran 5n $&t_end 0 5n
   let half = 0.5*v(vst)
   let overfire = v(fire)-half
   meas tran t_fire when overfire=0 rise=1
@@ -59,9 +84,7 @@ end
 let t_drop = -1
 meas tran t_drop when overfire=0 fall=1
 if t_drop > t_fire
-  meas tran vh find v(vst) at=t_fire
   meas tran vl find v(vst) at=t_drop
-  echo "vh = $&vh"
   echo "vl = $&vl"
   let thr = v(vst)-7/3*v(ref)
   meas tran t_low when thr=0 fall=1 from=t_fire
@@ -73,7 +96,9 @@ end
 
 let t_close = -1
 if t_drop > t_fire
-  let closing = v(xgate.gate)-0.5*v(xgate.bias)
+  let t_settled = t_fire+200n
+  meas tran bias_on find v(xgate.bias) at=t_settled
+  let closing = v(xgate.gate)-0.5*bias_on
   meas tran t_close when closing=0 rise=1 from=t_fire
 end
 if t_close > 0

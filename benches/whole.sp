@@ -22,9 +22,9 @@ rseed seed seedr 1k
 cseed seedr outp 4f
 
 * STEP CONTROL
-* breakpoints every 20 ps over 1 us from just before the burst, 20 a carrier cycle, which the tank needs to ring
+* breakpoints every 50 ps over 1 us from just before the burst, so the 1 mV seed is not stepped over
 .param tick=1
-vtick tick 0 pulse(0 1m {tick} 1p 1p 39p 80p 12500)
+vtick tick 0 pulse(0 1 {tick} 50p 50p 50p 200p 5000)
 rtick tick 0 1meg
 
 .ic v(vst)={vinit} v(x1.xschmitt.state)=0
@@ -62,7 +62,8 @@ stop when v(x1.xgate.gate) > 0.1
 stop after 200000
 tran 10n 50m 0 1u
 write pump.raw
-let lastgate = v(x1.xgate.gate)[length(time)-1]
+let gatewave = v(x1.xgate.gate)
+let lastgate = gatewave[length(gatewave)-1]
 set tfire = 0
 if lastgate > 0.1
   let tfire = time[length(time)-1]
@@ -73,27 +74,20 @@ end
 
 * THIRD RUN
 * the same again with fine steps from 100 ns before the gate rose, through the burst
+* a resumed run drops the tick source's breakpoints, so this run goes straight to its end
 destroy all
 delete all
 let tick = 1
+let tend = 1u
 let tfv = $tfire
 if tfv > 0
   let tick = tfv-100n
+  let tend = tfv+0.9u
 end
 alterparam tick=$&tick
 reset
 save vst fire vin outp outn tail seed x1.ref x1.xgate.gate x1.xgate.bias x1.xcoil.midp x1.xcoil.midn
-stop when v(x1.xgate.gate) > 0.1
-stop after 200000
-tran 10n 50m 0 1u
-let lastgate = v(x1.xgate.gate)[length(time)-1]
-if lastgate > 0.1
-  let tend = time[length(time)-1]+0.9u
-  delete all
-  stop when v(fire) < 0.1
-  stop when time > $&tend
-  resume
-end
+tran 10n $&tend 0 1u
 write burst.raw
 
 * FIRED
@@ -107,10 +101,13 @@ if t_above > 0
   let gatemid = 0.5*gatemax
   meas tran t_close when v(x1.xgate.gate)=gatemid rise=1 from=t_above
 end
+* the tail conducts its burst current only with its gate above 0.3 V
 let fired = 0
 if t_above > 0
   if t_close > t_above
-    let fired = 1
+    if gatemax > 0.3
+      let fired = 1
+    end
   end
 end
 echo "fired = $&fired"

@@ -1,25 +1,28 @@
 .subckt kp_gate vst fire ref tail vss
 
 * BUFFER
+* the pull-ups that are on while waiting are lvt, so fire_n and drive_n sit at VST even when storage is
+* far too low to bias anything; the one that is off while waiting is regular flavour at l = 0.35 and leaks nothing
 xinv1_n fire_n fire vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xinv1_p fire_n fire vst vst sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xinv1_p fire_n fire vst vst sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xinv2_n drive fire_n vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xinv2_p drive fire_n vst vst sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xinv2_p drive fire_n vst vst sky130_fd_pr__pfet_01v8 w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xinv3_n drive_n drive vss vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58
-xinv3_p drive_n drive vst vst sky130_fd_pr__pfet_01v8 w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58
+xinv3_p drive_n drive vst vst sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * BIAS
 * self-biased current reference, powered only while fire is high
-* header in series with the mirror, so the two off devices stack their leakage while waiting
-xheader supply drive_n vst vst sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xref_a nb nb vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xref_b np nb deg vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+* l = 1 header leaks a sixtieth of an l = 0.35 one at the fast corner, and stacks with the mirror
+xheader supply drive_n vst vst sky130_fd_pr__pfet_01v8_lvt w=100 l=1 ad=29 as=29 pd=200.6 ps=200.6
+xref_a nb nb vss vss sky130_fd_pr__nfet_01v8_lvt w=15 l=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
+xref_b np nb deg vss sky130_fd_pr__nfet_01v8_lvt w=60 l=1 ad=17.4 as=17.4 pd=120.6 ps=120.6 m=2 mult=2
 xdeg deg vss vss sky130_fd_pr__res_high_po w=1 l=39
-xmir_a np np supply supply sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmir_b nb np supply supply sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmir_out bias np supply supply sky130_fd_pr__pfet_01v8_lvt w=64 l=1 ad=18.56 as=18.56 pd=128.6 ps=128.6
+* wide l = 2 mirrors stay in moderate inversion, which keeps the reference alive down to VL
+xmir_a np np supply supply sky130_fd_pr__pfet_01v8_lvt w=48 l=2 ad=13.92 as=13.92 pd=96.58 ps=96.58
+xmir_b nb np supply supply sky130_fd_pr__pfet_01v8_lvt w=48 l=2 ad=13.92 as=13.92 pd=96.58 ps=96.58
+xmir_out bias np supply supply sky130_fd_pr__pfet_01v8_lvt w=96 l=2 ad=27.84 as=27.84 pd=192.6 ps=192.6 m=4 mult=4
 * one twenty-fifth of the tail
-xreplica bias bias vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xreplica bias bias vss vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
 * holds the reference in its zero state while waiting
 xreset nb fire_n vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
@@ -32,8 +35,10 @@ xstart_b kick sense vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 p
 
 * TAIL SWITCH
 xpass_p gate drive_n bias vst sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xpass_n gate drive_n vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsource tail gate vss vss sky130_fd_pr__nfet_01v8 w=50 l=0.5 ad=14.5 as=14.5 pd=100.6 ps=100.6 m=12 mult=12
+* lvt, so the gate is held low even at VST = 0.2 V
+xpass_n gate drive_n vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* lvt tail: its gate sits near 0.56 V, which leaves the output mirror 0.2 V at VL
+xsource tail gate vss vss sky130_fd_pr__nfet_01v8_lvt w=50 l=0.5 ad=14.5 as=14.5 pd=100.6 ps=100.6 m=12 mult=12
 
 * WIRE ESTIMATE
 cw1 fire_n vss 2f

@@ -111,7 +111,14 @@ def test_missing_raw_fails(tmp_path):
     assert result.returncode != 0
 
 
-def test_gate_that_never_rises_fails():
+def test_gate_that_never_turns_the_tail_on_gives_no_figures():
+    time, outp, outn, gate, vst = burst(RAMP)
+    result = burstmeas.measure(time, outp, outn, 0.25 * gate, vst)
+    assert "t_close" not in result and "t_start" not in result
+    assert result["gate_max"] == pytest.approx(0.15)
+
+
+def test_time_running_backwards_fails():
     time, outp, outn, gate, vst = burst(RAMP)
     with pytest.raises(burstmeas.BurstError):
-        burstmeas.measure(time, outp, outn, np.zeros_like(gate), vst)
+        burstmeas.measure(time[::-1], outp, outn, gate, vst)

@@ -10,6 +10,7 @@ import numpy as np
 from vstress import StressError, read_raw, voltage_lookup
 
 THRESHOLD_VPP = 0.2
+GATE_ON = 0.3  # the tail conducts its burst current only above this gate voltage
 
 
 class BurstError(Exception):
@@ -26,8 +27,8 @@ def rising_crossings(time, wave, level):
 def closure_time(time, gate):
     """First rise of the tail's gate through half its final (burst) value."""
     final = np.max(gate)
-    if final <= 0:
-        raise BurstError("the tail's gate never rises")
+    if final < GATE_ON:
+        return None, final
     # the settled value is the level the gate holds longest in its top half
     grid = np.linspace(time[0], time[-1], 200001)
     resampled = np.interp(grid, time, gate)
@@ -54,6 +55,8 @@ def measure(time, outp, outn, gate, vst=None, threshold=THRESHOLD_VPP):
     if time.size < 3 or np.any(np.diff(time) < 0):
         raise BurstError("time is not increasing")
     t_close, settled = closure_time(time, gate)
+    if t_close is None:
+        return {"gate_max": settled}
     difference = outp - outn
     period = carrier_period(time, difference, t_close)
     result = {"t_close": t_close, "gate_final": settled}
@@ -64,21 +67,27 @@ def measure(time, outp, outn, gate, vst=None, threshold=THRESHOLD_VPP):
         return result
     result["f_carrier"] = 1.0 / period
 
-    # one carrier period per window, from closure on
+    # one carrier period per window, from closure on, judged on an even grid and on the samples themselves
     edges = np.arange(t_close, time[-1], period)
-    grid = np.linspace(t_close, edges[-1], (edges.size - 1) * 64 + 1)
-    wave = np.interp(grid, time, difference).reshape(-1)
-    swings = []
-    for k in range(edges.size - 1):
-        window = wave[k * 64:(k + 1) * 64 + 1]
-        inside = (time > edges[k]) & (time < edges[k + 1])
-        values = np.concatenate([window, difference[inside]])
-        swings.append(values.max() - values.min())
-    swings = np.array(swings)
-    high = np.nonzero(swings >= threshold)[0]
-    if high.size == 0:
+    count = edges.size - 1
+    if count < 1:
         return result
-    first = high[0]
+    grid = np.linspace(edges[0], edges[-1], count * 64 + 1)
+    wave = np.interp(grid, time, difference)
+    rows = np.lib.stride_tricks.sliding_window_view(wave, 65)[::64]
+    high = rows.max(axis=1)
+    low = rows.min(axis=1)
+    first = np.searchsorted(time, edges[:-1], side="right")
+    last = np.searchsorted(time, edges[1:], side="left")
+    for k in np.nonzero(last > first)[0]:
+        inside = difference[first[k]:last[k]]
+        high[k] = max(high[k], inside.max())
+        low[k] = min(low[k], inside.min())
+    swings = high - low
+    above = np.nonzero(swings >= threshold)[0]
+    if above.size == 0:
+        return result
+    first = above[0]
     result["t_start"] = edges[first + 1] - t_close
     low = np.nonzero(swings[first:] < threshold)[0]
     end = edges[first + low[0]] if low.size else edges[-1]
@@ -111,6 +120,9 @@ def main(argv=None):
         print(f"burstmeas: {error}", file=sys.stderr)
         return 2
 
+    if "t_close" not in result:
+        print(f"the tail's gate reaches only {result['gate_max']:.3f} V, below {GATE_ON} V: no burst to measure")
+        return 0
     print(f"closure at {result['t_close'] * 1e9:.3f} ns, tail gate settles at {result['gate_final']:.4f} V")
     if "vst_fire" in result:
         print(f"vst_fire = {result['vst_fire']:.4f}")
