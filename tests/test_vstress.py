@@ -31,7 +31,7 @@ def write_binary_raw(path, names, rows):
 # KNOWN ANSWERS
 
 def test_hierarchy_known_answer():
-    result = run("--netlist", CASES / "pair.sp", "--raw", CASES / "pair.raw")
+    result = run("--netlist", CASES / "pair.sp", "--raw", CASES / "pair_raw.txt")
     assert result.returncode == 0, result.stderr
     # in - out at 1 us is 1.2 - (-0.3); the bench capacitor to -5 V lies outside x1
     assert "v_stress = 1.5000" in result.stdout
@@ -39,7 +39,7 @@ def test_hierarchy_known_answer():
 
 
 def test_binary_raw_matches_ascii(tmp_path):
-    raw = tmp_path / "pair.raw"
+    raw = tmp_path / "pair_raw.txt"
     write_binary_raw(raw, ["time", "v(in)", "v(out)", "v(x1.mid)", "v(far)"],
                      [[0, 0, 0, 0, 0], [1e-6, 1.2, -0.3, 0.1, -5.0], [2e-6, 0.4, 0.5, 0.2, -5.0]])
     result = run("--netlist", CASES / "pair.sp", "--raw", raw)
@@ -99,7 +99,7 @@ def test_truncated_binary_fails(tmp_path):
 
 def test_garbled_values_fail(tmp_path):
     raw = tmp_path / "garbled.raw"
-    raw.write_text((CASES / "pair.raw").read_text().replace("-0.3", "-0.3x"))
+    raw.write_text((CASES / "pair_raw.txt").read_text().replace("-0.3", "-0.3x"))
     result = run("--netlist", CASES / "pair.sp", "--raw", raw)
     assert result.returncode != 0
 
@@ -137,12 +137,12 @@ def test_worst_of_two_records_in_both_orders(tmp_path, order):
 
 
 def test_missing_instance_fails():
-    result = run("--netlist", CASES / "pair.sp", "--raw", CASES / "pair.raw", "--instance", "x9")
+    result = run("--netlist", CASES / "pair.sp", "--raw", CASES / "pair_raw.txt", "--instance", "x9")
     assert result.returncode != 0
 
 
 def test_undefined_subcircuit_fails(tmp_path):
     netlist = tmp_path / "undefined.sp"
     netlist.write_text("case\nx1 in out 0 nokit_block\n.end\n")
-    result = run("--netlist", netlist, "--raw", CASES / "pair.raw")
+    result = run("--netlist", netlist, "--raw", CASES / "pair_raw.txt")
     assert result.returncode != 0
