@@ -39,18 +39,19 @@ xbias pb pb vst vst sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 
 * microamperes through the same diode once fired
 xfired pb state vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xtail common pb vst vst sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2 mult=2
-xload_up state pb vst vst sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2 mult=2
 * regular flavour and l = 0.35 so it leaks nothing while waiting
 xboost quick state_n vst vst sky130_fd_pr__pfet_01v8 w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * COMPARATOR
-* the second-stage load is a copy of the tail and xgain is twice a load diode, so the second stage
-* trips where the pair balances
+* each pair has a double-width copy of its ref device as the second-stage load, and xgain is
+* twice a load diode, so the second stage trips where the pair balances
 xinref d1 ref common common sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xintap d2 tap common common sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcopy state ref common common sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2 mult=2
 * short pair on its own well, tied to VST only once fired, for a fast release at VL
 xquick_ref d1 ref quick quick sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xquick_tap d2 tap quick quick sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xquick_copy state ref quick quick sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2 mult=2
 xload1 d1 d1 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xload2 d2 d1 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xgain state d2 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=2 mult=2
@@ -60,8 +61,7 @@ xgain state d2 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.5 ad=0.145 as=0.145
 xstb_p state_n pb vst vst sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * defines state_n when VST is too low to bias anything
 xstb_hold vst state_n state_n vss sky130_fd_pr__nfet_05v0_nvt w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* regular flavour, so the leakage-level state (up to 0.2 V at the fast corner) cannot pull state_n down
-xstb_n state_n state vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xstb_n state_n state vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * strong pull-up for the release, enabled by fire_b only after the flip has settled
 xrelease_en lift fire_b vst vst sky130_fd_pr__pfet_01v8 w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xrelease state_n state lift vst sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -3,6 +3,6 @@
 The tail gate is driven from a replica of the tail fed by a self-biased (beta-multiplier) reference that is powered only while fire is high. Two earlier versions failed in ways worth remembering.
 
 - A capacitor from the buffer to the PMOS gate node (np) kicked the reference out of its zero state reliably. Once running, np has to follow VST down at about 1 mV/ns, and the kick capacitor then drew about 2 uA from the 6 uA branch. The tail current fell by half over the droop. We replaced it with a start-up path that conducts only until the replica gate (bias) rises.
-- With the header and the mirror in pfet_01v8, the header dropped 0.18 V near VL and the output mirror left saturation. The lvt header fixes the headroom but leaks tens of nA at the fast corner (see the report figures).
+- With the header and the mirror in pfet_01v8, the header dropped 0.18 V near VL and the output mirror left saturation.
 
-The tail is 600 um of nfet_01v8 at L = 0.5 so its gate sits near 0.66 V, which leaves the output mirror about 0.1 V at VL. Below about 0.85 V the tail current still falls with VST.
+In the first cut the tail current still fell below VST = 0.85 V (0.60 mA at VL against 1.28 mA at VH, typical). The reference itself was the limit: its PMOS diode (w = 8, l = 1) sat at Vsg = 0.65 V, so at VL the mirror branch into nb ran out of headroom. The mirrors are now three to six times wider at l = 2, and the tail and replica are lvt, which moves the tail gate from 0.66 V to 0.56 V. Statically, with fire held high, the tail gives 1.17 mA at VH and 0.86 mA at VL (typical), 0.91 to 0.55 mA (slow) and 1.58 to 1.23 mA (fast). The lvt tail leaks about 9 nA at fast while waiting, against 1.2 nA for the regular one.
