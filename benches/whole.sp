@@ -22,10 +22,11 @@ rseed seed seedr 1k
 cseed seedr outp 4f
 
 * STEP CONTROL
-* breakpoints every 50 ps over 1 us from just before the burst, so the 1 mV seed is not stepped over
-.param tick=1
-vtick tick 0 pulse(0 1 {tick} 50p 50p 50p 200p 5000)
-rtick tick 0 1meg
+* a 2.4 GHz tone on a bench RC, faded in as the tail's gate rises, holds the step short enough
+* for the 1 mV seed to grow: the seed alone is the size of reltol times the 1 V common mode
+btone tone 0 v = sin(6.2832*2.4e9*time)/(1+exp(-(v(x1.xgate.gate)-0.2)/0.01))
+rtone tone tonerc 1k
+ctone tonerc 0 1p
 
 .ic v(vst)={vinit} v(x1.xschmitt.state)=0
 
@@ -50,7 +51,7 @@ else
 end
 
 * SECOND RUN
-* the chain pumps from 5 mV below the threshold until the tail's gate starts to rise
+* the chain pumps from 5 mV below the threshold until the tail's gate rises, then through the burst
 destroy all
 delete all
 alterparam harvest=1
@@ -61,34 +62,18 @@ save all
 stop when v(x1.xgate.gate) > 0.1
 stop after 200000
 tran 10n 50m 0 1u
-write pump.raw
 let gatewave = v(x1.xgate.gate)
 let lastgate = gatewave[length(gatewave)-1]
-set tfire = 0
 if lastgate > 0.1
-  let tfire = time[length(time)-1]
-  set tfire = "$&tfire"
-  let tus = 1e6*tfire
+  let tgate = time[length(time)-1]
+  let tus = 1e6*tgate
   echo "t_gate_us = $&tus"
+  let tend = tgate+0.9u
+  delete all
+  stop when time > $&tend
+  resume
 end
-
-* THIRD RUN
-* the same again with fine steps from 100 ns before the gate rose, through the burst
-* a resumed run drops the tick source's breakpoints, so this run goes straight to its end
-destroy all
-delete all
-let tick = 1
-let tend = 1u
-let tfv = $tfire
-if tfv > 0
-  let tick = tfv-100n
-  let tend = tfv+0.9u
-end
-alterparam tick=$&tick
-reset
-save vst fire vin outp outn tail seed x1.ref x1.xgate.gate x1.xgate.bias x1.xcoil.midp x1.xcoil.midn
-tran 10n $&tend 0 1u
-write burst.raw
+write stress.raw
 
 * FIRED
 * counts only a closure after storage rose above its preset
@@ -117,8 +102,6 @@ if fired > 0
   let before = t_close-1p
   meas tran vst_fire find v(vst) at=before
   echo "vst_fire = $&vst_fire"
-  let lead = 1e9*(t_close-tick)
-  echo "tick_lead_ns = $&lead"
 end
 
 * INPUT DIP

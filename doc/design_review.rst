@@ -71,10 +71,10 @@ Second review
    * - S1
      - Typical, storage from 0 V. The cold-start bench ends after 20 periods below 90 mV, so a fire that is wrongly high between 0.3 and 0.6 V would stall the chain unseen, and the tail's gate stays low because kp_gate runs from VST.
      - high
-     - The Schmitt trigger's reset state dominates while VST is too low to bias it. A bench charges storage from 0 V to VH through the Schmitt trigger, gate and oscillator with no more than the chain's current, and requires a burst.
-     - The project's own row ``charge_fires``, and the tail's gate before firing in ``charge.gate_max_pre``.
+     - The case held for the first cut: charged from 0 V at typical, storage stalled at 0.22 V with fire high and 150 nA in the tail and gate. The Schmitt trigger's output and kp_gate's buffer now hold fire and the tail's gate low while VST is too low to bias anything. A bench charges storage from 0 V to VH through the Schmitt trigger, gate and oscillator with no more than the chain's current, and requires a burst.
+     - The project's own rows ``charge_fires``, ``charge_vst_fire`` and ``charge_gate_off`` at every corner. Typical and slow pass. At fast the Schmitt trigger still fires at 0.53 V, and the rows stand in the pending list.
    * - S2
      - Any corner. The plan's amplitude formula counted the full tail current through the tank resistance, twice the real (2/pi) I Rp, so 0.8 mA gives about 150 mVpp at its lower limit.
      - high
-     - The tail current is raised to about 1 mA and the amplitude is taken as (2/pi) I Rp, so 1 mA gives about 195 mV differential peak for a fully switched pair.
+     - The case held for the plan. The tail current is raised to about 1 mA and the amplitude is taken as (2/pi) I Rp, so 1 mA gives at most about 195 mV differential peak for a fully switched pair. kp_gate's tail gives 1.17 mA at VH and 0.86 mA at VL at typical.
      - Rows ``osc_start`` and ``osc_hold``, and bench figure ``burst.i_burst_ma``.
