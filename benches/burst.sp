@@ -1,9 +1,10 @@
 KAYPUL burst from Schmitt trigger to oscillator
 
 * CHARGER
-* about 40 nA into storage near VH from 1.10 V; the control section lowers the resistor for the burst
-vcharge charge 0 1.25
-rcharge charge vst 2.5meg
+* the multiplier's open-circuit reach of 5 VIN through 15 MOhm puts 25 to 90 nA into storage near VH,
+* about the chain's own rate; the control section lowers the resistor for the burst
+vcharge charge 0 {5*vdd}
+rcharge charge vst 15meg
 xstore vst 0 kp_storage
 vsense vst vblock 0
 
@@ -63,10 +64,9 @@ else
 end
 
 * BURST
-* a faster charge (20 kOhm to 1.20 V) for the burst itself, so the comparator flips within nanoseconds
+* a faster charge through 100 kOhm for the burst itself, so the comparator flips within nanoseconds
 * and the second run can pace the steps from just before the flip
-alter rcharge 20k
-alter vcharge dc = 1.20
+alter rcharge 100k
 let t_fire = -1
 stop when v(fire) > 0.9
 tran 5n 200u 0 5n

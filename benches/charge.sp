@@ -2,10 +2,13 @@ KAYPUL storage charged from empty by no more than the chain's current until the 
 
 * CHARGER
 * packets once a timer period, 40 % of it wide, as the last switch of the multiplier delivers them
-* the average is 80 % of what the pump bench gives into storage at VH at the corner's timer rate:
-* typical 23.7 nA at 17.2 kHz, slow 0.58 nA at 1.02 kHz, fast 548 nA at 178 kHz
-.param duty=0.4
-bcharge 0 vst i = (temper < 13 ? 0.46n : (temper < 48 ? 19n : 440n))/{duty}*(time*v(rate)-floor(time*v(rate)) < {duty} ? 1 : 0)
+* at VH the average is 80 % of what the pump bench gives into storage at the corner's timer rate
+* (typical 23.7 nA at 17.2 kHz, slow 0.58 nA at 1.02 kHz, fast 548 nA at 178 kHz), and below VH it
+* grows as the gap to the multiplier's reach of 5 VIN, as the chain's own current does
+.param duty=0.4 reach={5*vdd}
+bcharge 0 vst i = (temper < 13 ? 0.46n : (temper < 48 ? 19n : 440n))/{duty}
++ * max({reach}-v(vst),0)/({reach}-1.15)
++ * (time*v(rate)-floor(time*v(rate)) < {duty} ? 1 : 0)
 xstore vst 0 kp_storage
 
 * CORNER RATE

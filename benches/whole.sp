@@ -41,8 +41,9 @@ stop after 200000
 tran 10n 2m 0 1u
 let lastfire = fire[length(fire)-1]
 if lastfire < 0.5
-  echo "whole: storage reached 1.35 V without firing"
-  set vpre = 0
+  echo "whole: storage reached 1.35 V without firing, so the chain is not run from a preset"
+  echo "fired = 0"
+  quit
 else
   let vh = vst[length(vst)-1]
   echo "vh_search = $&vh"
@@ -76,23 +77,25 @@ end
 write stress.raw
 
 * FIRED
-* counts only a closure after storage rose above its preset
+* counts only a closure after storage rose above its preset; each measure runs only where it can succeed
 let vabove = $vpre+0.001
 let t_above = -1
-meas tran t_above when v(vst)=vabove rise=1
 let t_close = -1
-if t_above > 0
+let gatemax = 0
+let vstwave = v(vst)
+if vecmax(vstwave) > vabove
+  meas tran t_above when v(vst)=vabove rise=1
   meas tran gatemax max v(x1.xgate.gate) from=t_above
+end
+* the tail conducts its burst current only with its gate above 0.3 V
+if gatemax > 0.3
   let gatemid = 0.5*gatemax
   meas tran t_close when v(x1.xgate.gate)=gatemid rise=1 from=t_above
 end
-* the tail conducts its burst current only with its gate above 0.3 V
 let fired = 0
 if t_above > 0
   if t_close > t_above
-    if gatemax > 0.3
-      let fired = 1
-    end
+    let fired = 1
   end
 end
 echo "fired = $&fired"
@@ -105,7 +108,7 @@ if fired > 0
 end
 
 * INPUT DIP
-if t_above > 0
+if t_above > 5u
   meas tran vin_avg avg v(vin) from=5u to=t_above
   meas tran vin_min min v(vin) from=5u to=t_above
   let vin_dip_pct = 100*(vin_avg-vin_min)/vin_avg
