@@ -182,4 +182,22 @@ cw_p1_gate p1_gate vss 2f
 cw_p2_gate p2_gate vss 2f
 cw_q1_bar q1_bar vss 2f
 cw_q2_bar q2_bar vss 2f
+* stack nodes between series devices
+cw_decode_p1_m1 decode_p1_m1 vss 1f
+cw_decode_p2_m1 decode_p2_m1 vss 1f
+cw_decode_q1_m1 decode_q1_m1 vss 1f
+cw_decode_q2_m1 decode_q2_m1 vss 1f
+cw_latch_q1_m1 latch_q1_m1 vss 1f
+cw_latch_q2_m1 latch_q2_m1 vss 1f
+cw_latch_q3_m1 latch_q3_m1 vss 1f
+cw_latch_qb1_m1 latch_qb1_m1 vss 1f
+cw_latch_qb2_m1 latch_qb2_m1 vss 1f
+cw_latch_qb3_m1 latch_qb3_m1 vss 1f
+cw_sharp_set1_m1 sharp_set1_m1 vss 1f
+cw_sharp_set2_m1 sharp_set2_m1 vss 1f
+cw_sharp_set3_m1 sharp_set3_m1 vss 1f
+cw_decode_p1_m2 decode_p1_m2 vss 1f
+cw_decode_p2_m2 decode_p2_m2 vss 1f
+cw_decode_q1_m2 decode_q1_m2 vss 1f
+cw_decode_q2_m2 decode_q2_m2 vss 1f
 .ends kp_phase

@@ -40,4 +40,8 @@ cw_reset reset vss 2f
 cw_q q vss 2f
 cw_qb qb vss 2f
 cw_ck_bar ck_bar vss 2f
+* stack nodes between series devices
+cw_latch_q_m1 latch_q_m1 vss 1f
+cw_latch_qb_m1 latch_qb_m1 vss 1f
+cw_sharp_set_m1 sharp_set_m1 vss 1f
 .ends kp_timer

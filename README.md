@@ -48,7 +48,7 @@ All figures come from the schematic (every block as SPICE transistors, no layout
 | start_0v25 (stretch) | coldstart.vst_gain at 0.25 V | at least 20 mV | 0.02 mV | | | missed |
 | burst_0v25 (stretch) | whole.fired at 0.25 V | at least 1 | 0 | | | missed |
 
-"Void" means that the run's operating point fell back to a transient one, which the whole bench refuses. The rows charge_fires, charge_vst_fire and charge_gate_off are the project's own. Other figures of the same run at typical: timer 17.2 kHz, 28.7 nA for the timer and phase logic, VH 1.137 V and VL 0.664 V on the burst bench, 0.99 mA average tail current, and an input dip of VIN_DIP % at the clock edges in the whole chain. The pump bench, which no row uses and which `signoff run` therefore skips, gave a storage gain of 1.38 mV per cycle near VH at typical with bench phases at 20 kHz (`make bench BENCH=pump`, schematic, 2026-12-20).
+"Void" means that the run's operating point fell back to a transient one, which the whole bench refuses. The rows charge_fires, charge_vst_fire and charge_gate_off are the project's own. Other figures of the same run at typical: timer 17.2 kHz, 28.7 nA for the timer and phase logic, VH 1.137 V and VL 0.664 V on the burst bench, 0.99 mA average tail current, and an input dip of 3.0 % at the clock edges in the whole chain. The pump bench, which no row uses and which `signoff run` therefore skips, gave a storage gain of 1.38 mV per cycle near VH at typical with bench phases at 20 kHz (`make bench BENCH=pump`, schematic, 2026-12-20).
 
 What stops the slow and fast corners is the Schmitt trigger. At slow its output stage creeps over at sub-nA bias and flips before storage reaches its threshold (`doc/notes/schmitt-idle-drift.md`). At fast its lvt input pair conducts with no gate drive and fires at 0.54 V (`doc/notes/schmitt-low-vst-reset.md`).
 
