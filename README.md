@@ -32,13 +32,13 @@ All figures come from the schematic (every block as SPICE transistors, no layout
 |---|---|---|---|---|---|---|
 | bursts_typical | whole.fired | at least 1 | 1 | | | met |
 | bursts | whole.fired | at least 1 | 1 | 0 | void | open |
-| vst_at_fire | whole.vst_fire | at least 1.0 V | 1.047 V | none | void | open |
+| vst_at_fire | whole.vst_fire | at least 1.0 V | 1.039 V | none | void | open |
 | osc_start | burst.t_start | at most 100 ns | 60.7 ns | no burst | none | open |
 | osc_hold | burst.t_hold | at least 200 ns | 519 ns | no burst | none | open |
-| stress_0v5 | whole.v_stress at 0.5 V | at most 1.95 V | 2.30 V | void | void | open |
+| stress_0v5 | whole.v_stress at 0.5 V | at most 1.95 V | 2.15 V | 1.33 V | void | open |
 | mc_fires, mc_osc_start, mc_osc_hold | whole, 20 samples | as above | | 0 of 20 fire | | open |
-| timer_start | timer.start_periods | at most 3 | 0.26 | 0.01 | 1.47 | met |
-| chain_start | coldstart.vst_gain | at least 20 mV | 79.0 mV | 65.1 mV | 90.9 mV | met |
+| timer_start | timer.start_periods | at most 3 | 0.26 | 0.01 | 1.46 | met |
+| chain_start | coldstart.vst_gain | at least 20 mV | 79.2 mV | 65.3 mV | 90.9 mV | met |
 | chain_start_off | coldstart.gate_max | at most 0.1 V | 0.034 V | 0.007 V | 0.075 V | met |
 | charge_fires | charge.fired | at least 1 | 1 | 1 | 1 | met |
 | charge_vst_fire | charge.vst_fire | at least 1.0 V | 1.131 V | 1.140 V | 0.536 V | open |
@@ -48,9 +48,9 @@ All figures come from the schematic (every block as SPICE transistors, no layout
 | start_0v25 (stretch) | coldstart.vst_gain at 0.25 V | at least 20 mV | 0.02 mV | | | missed |
 | burst_0v25 (stretch) | whole.fired at 0.25 V | at least 1 | 0 | | | missed |
 
-"Void" means that the run's operating point fell back to a transient one, which the whole bench refuses. The rows charge_fires, charge_vst_fire and charge_gate_off are the project's own. Other figures of the same run at typical: timer 17.2 kHz, 28.7 nA for the timer and phase logic, VH 1.137 V and VL 0.664 V on the burst bench, 0.99 mA average tail current, and an input dip of 3.0 % at the clock edges in the whole chain. The pump bench, which no row uses and which `signoff run` therefore skips, gave a storage gain of 1.38 mV per cycle near VH at typical with bench phases at 20 kHz (`make bench BENCH=pump`, schematic, 2026-12-20).
+"Void" means that the run's operating point fell back to a transient one, which the whole bench refuses. The rows charge_fires, charge_vst_fire and charge_gate_off are the project's own. Other figures of the same run at typical: timer 17.1 kHz, 28.7 nA for the timer and phase logic, VH 1.137 V and VL 0.664 V on the burst bench, 0.99 mA average tail current, and an input dip of 3.0 % at the clock edges in the whole chain. The pump bench, which no row uses and which `signoff run` therefore skips, gave a storage gain of 1.38 mV per cycle near VH at typical with bench phases at 20 kHz (`make bench BENCH=pump`, schematic, 2026-12-20).
 
-What stops the slow and fast corners is the Schmitt trigger. At slow its output stage creeps over at sub-nA bias and flips before storage reaches its threshold (`doc/notes/schmitt-idle-drift.md`). At fast its lvt input pair conducts with no gate drive and fires at 0.54 V (`doc/notes/schmitt-low-vst-reset.md`).
+In the whole chain at typical the burst fired from 1.039 V, but in this run the carrier did not reach 200 mVpp before storage fell to VL. No row binds the whole chain's carrier at typical, and the burst bench at typical reaches 200 mVpp 61 ns after closure. What stops the slow and fast corners is the Schmitt trigger. At slow its output stage creeps over at sub-nA bias and flips before storage reaches its threshold (`doc/notes/schmitt-idle-drift.md`). At fast its lvt input pair conducts with no gate drive and fires at 0.54 V (`doc/notes/schmitt-low-vst-reset.md`).
 
 ## Commands
 
