@@ -75,24 +75,24 @@ def measure(time, outp, outn, gate, vst=None, threshold=THRESHOLD_VPP):
     grid = np.linspace(edges[0], edges[-1], count * 64 + 1)
     wave = np.interp(grid, time, difference)
     rows = np.lib.stride_tricks.sliding_window_view(wave, 65)[::64]
-    high = rows.max(axis=1)
-    low = rows.min(axis=1)
-    first = np.searchsorted(time, edges[:-1], side="right")
-    last = np.searchsorted(time, edges[1:], side="left")
-    for k in np.nonzero(last > first)[0]:
-        inside = difference[first[k]:last[k]]
-        high[k] = max(high[k], inside.max())
-        low[k] = min(low[k], inside.min())
-    swings = high - low
+    peak = rows.max(axis=1)
+    trough = rows.min(axis=1)
+    begin = np.searchsorted(time, edges[:-1], side="right")
+    stop = np.searchsorted(time, edges[1:], side="left")
+    for k in np.nonzero(stop > begin)[0]:
+        inside = difference[begin[k]:stop[k]]
+        peak[k] = max(peak[k], inside.max())
+        trough[k] = min(trough[k], inside.min())
+    swings = peak - trough
     above = np.nonzero(swings >= threshold)[0]
     if above.size == 0:
         return result
     first = above[0]
     result["t_start"] = edges[first + 1] - t_close
-    low = np.nonzero(swings[first:] < threshold)[0]
-    end = edges[first + low[0]] if low.size else edges[-1]
+    below = np.nonzero(swings[first:] < threshold)[0]
+    end = edges[first + below[0]] if below.size else edges[-1]
     result["t_hold"] = end - edges[first + 1]
-    result["held_to_end"] = low.size == 0
+    result["held_to_end"] = below.size == 0
     return result
 
 
