@@ -1,23 +1,34 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= typical
+PDK_ROOT ?= /opt/pdk
 
-.PHONY: whole test check bench devices clean
+.PHONY: whole test check bench devices layout clean
 
-whole:
+whole: layout
 	signoff sim signoff/kaypul.toml whole --corner typical --samples 0
 
 test:
 	$(PYTHON) -m pytest -q tests
 
-check: test
+check: test layout
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
-bench:
+bench: layout
 	signoff sim signoff/kaypul.toml $(BENCH) --corner $(CORNER) --samples 0
 
 devices:
 	for corner in typical slow fast; do signoff sim signoff/kaypul.toml devices --corner $$corner; done
+
+layout: build/layout/kp_boost.gds
+
+build/layout/kp_boost.gds: layout/kp_boost.tcl
+	rm -rf build/layout && mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc ../../layout/kp_boost.tcl </dev/null >magic.log 2>&1 || { tail -20 magic.log; exit 1; }
+	test -s $@
+
+doc/img/kp_boost_layout.png: build/layout/kp_boost.gds tools/layout_png.py
+	klayout -zz -rd gds=$< -rd png=$@ -r tools/layout_png.py
 
 clean:
 	rm -rf build

@@ -1,14 +1,29 @@
-KAYPUL burst from Schmitt trigger to oscillator
+KAYPUL burst from storage at the Schmitt trigger's threshold
+
+.param vinit=0.5 rforce=1 probe=1
 
 * CHARGER
-* the multiplier's open-circuit reach of 5 VIN through 15 MOhm puts 25 to 90 nA into storage near VH,
-* about the chain's own rate; the control section lowers the resistor for the burst
-vcharge charge 0 {5*vdd}
-rcharge charge vst 15meg
+* a bench copy of the timer's leakage element sets the current, so it follows the corner as the chain does;
+* the gain puts 19 nA into storage at 1.15 V at typical, 80 % of the pump bench's 23.7 nA there
+vleak_drain leak_drain 0 {vdd}
+vleak_sense leak_source 0 0
+xleak leak_drain 0 leak_source 0 sky130_fd_pr__nfet_05v0_nvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+bcharge 0 vst i = 146*i(vleak_sense)*max({5*vdd}-v(vst),0)
 xstore vst 0 kp_storage
-vsense vst vblock 0
+
+* STATIC THRESHOLDS
+* a second Schmitt trigger on its own source climbs from 1.10 to 1.25 V at 0.5 mV/ms, half the chain's rate at
+* the slow corner, and is parked at 0 V for the burst run. A DC sweep can't be used, because under
+* ngbehavior=hsa each sweep point may settle on either branch.
+vprobe probe 0 pwl(0 {1.1*probe} 300m {1.25*probe})
+xprobe probe probe_fire probe_ref 0 kp_schmitt
+cprobe probe_fire 0 10f
+* storage is held below the power-good level through 1 Ohm for the sweeps, and let go for the run
+vforce force 0 0.5
+rforce force vst {rforce}
 
 * BLOCKS
+vsense vst vblock 0
 xschmitt vblock fire ref 0 kp_schmitt
 xgate vblock fire ref tail 0 kp_gate
 vtail tail tailo 0
@@ -16,141 +31,149 @@ xosc outp outn tailo 0 kp_osc
 xcoil outp outn vst kp_coil
 
 * SEED
-* 1 V step as the tail gate passes 0.25 V, through 4 fF: about 1 mV across the tank
-bseed seed 0 v = 1/(1+exp(-(v(xgate.gate)-0.25)/0.005))
+* 1 V step as the tail gate passes half the replica's level, which it settles at, through 4 fF: about 1 mV
+* across the tank
+bseed seed 0 v = 1/(1+exp(-(v(xgate.gate)-0.5*max(v(xgate.bias),0.4))/0.005))
 rseed seed seedr 1k
 cseed seedr outp 4f
 
 * STEP CONTROL
-* a first run finds the firing time, then edges of this unloaded pulse source hold the step near 25 ps through the burst
-vpace pace 0 pulse(0 1 1 10p 10p 40p 100p 1)
+* the same scheme as the whole bench: the tone holds the step near 8 ps through the burst, but the step
+* control finds it only if the step is already short when it starts, so the square source lays breakpoints
+* every 8 ps from the flip of fire until the tail's gate passes 0.15 V, and the tone fades in inside that
+* window. The XSPICE device leaves trtol at 1 for the whole deck.
+.param ftone=7.9e9
+bwindow window 0 v = 1/(1+exp(-(v(fire)-0.5)/0.02))*(1-1/(1+exp(-(v(xgate.gate)-0.15)/0.01)))
+apace window pace pacer
+.model pacer square(cntl_array=[0 0.5 1] freq_array=[1 1 31.25e9] out_low=0 out_high=1
++ duty_cycle=0.5 rise_time=8e-12 fall_time=8e-12)
 rpace pace 0 1meg
+* 1 us on the tone's RC keeps trapezoidal integration from ringing on it at long steps. The fade is
+* clipped to zero with the gate low, because its millivolt residue alone holds the steps near a picosecond
+btone tone 0 v = sin(2*pi*ftone*time)*max(1/(1+exp(-(v(xgate.gate)-0.07)/0.01))-0.001,0)
+rtone tone tonerc 100
+ctone tonerc 0 10n
 
-.ic v(vst)=1.10 v(xschmitt.state)=0
-.nodeset v(xschmitt.state)=0
+* END OF RUN
+* fire charges a bench integrator, which only rises; once fire has been high for about 100 ns and has fallen
+* again a 1 V/us ramp starts, and the run stops 50 ns later. A latch with feedback on a 15 ns node rang at the
+* slow corner's 40 us steps and set itself before fire rose.
+bseen 0 seen i = 1u/(1+exp(-(v(fire)-0.5)/0.02))
+cseen seen 0 1p
+rseen seen 0 1e12
+bclock 0 elapsed i = 1u/(1+exp(-(v(seen)-0.1)/0.002))/(1+exp((v(fire)-0.3)/0.02))
+cclock elapsed 0 1p
+rclock elapsed 0 1e12
+
+.ic v(vst)={vinit} v(xschmitt.state)=0 v(xprobe.state)=0 v(seen)=0 v(elapsed)=0
 
 .control
 set num_threads=1
-save v(vst) v(fire) v(ref) v(outp) v(outn) v(xgate.gate) v(xgate.bias) i(vtail) i(vsense)
+set filetype=binary
 
-* IDLE CURRENT
-dc vcharge 1.0 1.0 0.1
-let firelevel = v(fire)
-let iidle = i(vsense)*1e9
-if firelevel < 0.1
-  echo "i_idle_na = $&iidle"
-else
-  echo "idle point fired, no i_idle_na"
+* STATIC THRESHOLDS
+save v(probe) v(probe_fire)
+tran 100u 300m 0 500u
+meas tran vh find v(probe) when v(probe_fire)=0.6 rise=1
+if vh < 0.5
+  echo "burst: fire never rises on the probe's climb to 1.25 V"
+  quit
 end
+echo "vh = $&vh"
+let vpre = vh-0.002
+set vh = "$&vh"
+set vpre = "$&vpre"
+destroy all
 
-* TRIP POINT
-* storage rises at about 40 mV/ms through the upper threshold, near the chain's own rate
-let t_trip = -1
-stop when v(fire) > 0.9
-tran 1u 3m 0 1u
-let half = 0.5*v(vst)
-let overfire = v(fire)-half
-meas tran t_trip when overfire=0 rise=1
-delete all
-if t_trip > 0
-  meas tran vh find v(vst) at=t_trip
-  let t_before = t_trip-1u
-  meas tran ref_trip find v(ref) at=t_before
-  let vh_static = 3.5*ref_trip
-  echo "vh = $&vh"
-  echo "vh_static = $&vh_static"
-else
-  echo "no trip"
-end
+* CHARGING RATE
+save i(vleak_sense) v(leak_drain)
+op
+let i_charge_na = 146*i(vleak_sense)*(5*v(leak_drain)-$vh)*1e9
+let t_expect = 0.002e-9/(i_charge_na*1e-9)
+let tmax = t_expect/50
+let tstop = 20*t_expect
+echo "i_charge_na = $&i_charge_na"
+set i_charge_na = "$&i_charge_na"
+set t_expect = "$&t_expect"
+set tmax = "$&tmax"
+set tstop = "$&tstop"
+destroy all
 
 * BURST
-* a faster charge through 100 kOhm for the burst itself, so the comparator flips within nanoseconds
-* and the second run can pace the steps from just before the flip
-alter rcharge 100k
-let t_fire = -1
-stop when v(fire) > 0.9
-tran 5n 200u 0 5n
+* storage preset 2 mV below VH with the latch low, charged at the chain's rate until fire rises, and run
+* through the burst to 50 ns past its release
+alterparam vinit=$vpre
+alterparam rforce=1e15
+alterparam probe=0
+reset
+save v(vst) v(fire) v(outp) v(outn) v(xgate.gate) i(vtail) i(vsense) v(elapsed)
+stop when v(elapsed) > 0.05
+tran 1n $tstop 0 $tmax
+let clock = v(elapsed)
+if clock[length(clock)-1] < 0.05
+  echo "burst: no burst that starts and ends within the run"
+  quit
+end
+write burst.raw v(outp) v(outn) v(xgate.gate) v(vst)
+
+* STORAGE LOAD
+* the blocks' current while storage climbs the last 2 mV, which puts only picoamperes into the capacitive splits
 meas tran t_fire when v(fire)=0.6 rise=1
-delete all
-if t_fire > 0
-  let t_pace = t_fire-20n
-  let t_end = t_fire+1u
-  alter @vpace[pulse] = [ 0 1 $&t_pace 10p 10p 40p 100p 10200 ]
-  tran 5n $&t_end 0 5n
-  let half = 0.5*v(vst)
-  let overfire = v(fire)-half
-  meas tran t_fire when overfire=0 rise=1
-end
-let t_drop = -1
-meas tran t_drop when overfire=0 fall=1
-if t_drop > t_fire
-  meas tran vl find v(vst) at=t_drop
-  echo "vl = $&vl"
-  let thr = v(vst)-7/3*v(ref)
-  meas tran t_low when thr=0 fall=1 from=t_fire
-  let cut = (t_drop-t_low)*1e9
-  echo "t_cut_ns = $&cut"
-else
-  echo "no burst"
-end
+let t_load_begin = 0.1*t_fire
+let t_load_end = 0.6*t_fire
+meas tran iload avg i(vsense) from=t_load_begin to=t_load_end
+let i_idle_na = iload*1e9
+let i_charge_na = $i_charge_na
+let charge_ratio = i_charge_na/i_idle_na
+echo "i_idle_na = $&i_idle_na"
+echo "charge_ratio = $&charge_ratio"
 
-let t_close = -1
-if t_drop > t_fire
-  let t_settled = t_fire+200n
-  meas tran bias_on find v(xgate.bias) at=t_settled
-  let closing = v(xgate.gate)-0.5*bias_on
-  meas tran t_close when closing=0 rise=1 from=t_fire
-end
-if t_close > 0
-  let burst = -i(vtail)*1e3
-  meas tran iavg avg burst from=t_close to=t_drop
-  echo "i_burst_ma = $&iavg"
-end
+* CLOSURE
+let vh = $vh
+let t_gate = t_fire+200n
+meas tran gate_final find v(xgate.gate) at=t_gate
+let gate_half = 0.5*gate_final
+meas tran t_close when v(xgate.gate)=gate_half rise=1
+let before = t_close-1p
+meas tran vst_close find v(vst) at=before
+let vst_close_less_vh_mv = (vst_close-vh)*1e3
+echo "vst_close = $&vst_close"
+echo "vst_close_less_vh_mv = $&vst_close_less_vh_mv"
+let closing_ns = (t_close-t_fire)*1e9
+echo "fire_to_close_ns = $&closing_ns"
 
-* CARRIER
+* RELEASE
+meas tran t_drop when v(fire)=0.3 fall=1 from=t_fire
+meas tran vl find v(vst) at=t_drop
+echo "vl = $&vl"
+
+* TAIL CURRENT
+* averaged over 10 ns windows whose swing is at least 200 mVpp
 let vd = v(outp)-v(outn)
-let period = 1/2.44e9
-let t0 = t_close
-let ncycle = 0
-if t_close > 0
-  let ncycle = floor((t_drop-t_close)/period)
-end
-let k = 0
-let t_up = -1
-let t_down = -1
-while k < ncycle
-  let ta = t0+k*period
-  let tb = ta+period
-  meas tran vmax max vd from=ta to=tb
-  meas tran vmin min vd from=ta to=tb
-  let pp = vmax-vmin
-  if t_up < 0
-    if pp >= 0.2
-      let t_up = tb
+let burst_ma = -i(vtail)*1e3
+let i_tail_max_ma = 0
+let i_tail_min_ma = 100
+let t_window = t_close
+while t_window < t_drop-10n
+  let t_next = t_window+10n
+  let window = (time ge t_window)*(time lt t_next)
+  let swing = vecmax(vd*window-(1-window)*10)-vecmin(vd*window+(1-window)*10)
+  if swing >= 0.2
+    let window_ma = mean(burst_ma*window)/mean(window)
+    if window_ma > i_tail_max_ma
+      let i_tail_max_ma = window_ma
     end
-  else
-    if pp < 0.2
-      let t_down = ta
-      break
+    if window_ma < i_tail_min_ma
+      let i_tail_min_ma = window_ma
     end
   end
-  let k = k+1
+  let t_window = t_next
 end
-if t_up > 0
-  let start = (t_up-t_close)*1e9
-  echo "t_start = $&start"
-  if t_down < 0
-    let t_down = t_drop
-  end
-  let hold = (t_down-t_up)*1e9
-  echo "t_hold = $&hold"
-  let tc = t_up+10n
-  meas tran z1 when vd=0 rise=1 from=tc
-  meas tran z2 when vd=0 rise=101 from=tc
-  let fc = 100/(z2-z1)/1e9
-  echo "f_carrier = $&fc"
+if i_tail_max_ma > 0
+  echo "i_tail_max_ma = $&i_tail_max_ma"
+  echo "i_tail_min_ma = $&i_tail_min_ma"
 else
-  echo "no oscillation above 200 mVpp"
+  echo "burst: no 10 ns window reaches 200 mVpp"
 end
 .endc
 .end

@@ -1,183 +1,197 @@
-KAYPUL pump: bootstrapped drivers, pre-boost and core multiplier into the storage
+KAYPUL pump: the chain's own timer and phases drive the boost and the core multiplier into storage
 
-* TIMING
-* 20 kHz at 0.35 V, 2.5 kHz at 0.3 V, 160 kHz at 0.5 V
-.param freq={vdd<0.32 ? 2.5e3 : (vdd<0.4 ? 20e3 : 160e3)}
-.param period={1/freq}
-.param half={period/2}
-.param gap={0.05*half}
-.param edge={min(1u, 0.02*period)}
-.param pwidth={half-gap-2*edge}
-.param qdelay={edge+gap}
-.param qwidth={pwidth-2*gap-2*edge}
-.param cycles=30
-.param window=10
+* BLOCKS
+* The drawn core's own configuration lists kp_boost alone, so the deck brings the other blocks.
+.include ../ip/kp_timer.spice
+.include ../ip/kp_phase.spice
+.include ../ip/kp_core.spice
+.include ../ip/kp_decap.spice
+.include ../ip/kp_storage.spice
 
 * HARVESTER
-vharv harv 0 {vdd}
-rharv harv vin 10k
+* the cell's voltage comes up in 10 us
+vcell cell 0 pwl(0 0 10u {vdd})
+rcell cell vin 10k
 xdecap vin 0 kp_decap
 
-* PHASES
-* p through 3 kOhm like the phase driver, q nested inside p with 5 % gaps
-vp1 p1src 0 pulse(0 {vdd} 0 {edge} {edge} {pwidth} {period})
-vp2 p2src 0 pulse(0 {vdd} {half} {edge} {edge} {pwidth} {period})
-vq1 q1src 0 pulse(0 {vdd} {qdelay} {edge} {edge} {qwidth} {period})
-vq2 q2src 0 pulse(0 {vdd} {half+qdelay} {edge} {edge} {qwidth} {period})
-rp1 p1src p1 3k
-rp2 p2src p2 3k
-rq1 q1src q1 3k
-rq2 q2src q2 3k
+* CLOCK
+xtimer vin ck 0 kp_timer
+xphase vin ck p1 p2 q1 q2 0 kp_phase
 
-* DEVICES UNDER TEST
+* MULTIPLIERS
 xboost vin q1 q2 a1 a2 0 kp_boost
 xcore vin p1 p2 a1 a2 vst 0 kp_core
-xstore vst 0 kp_storage
-.ic v(vst)=1.15
+xstorage vst 0 kp_storage
+.ic v(vst)=0.99
 
-* TIMING READBACK
-vtper tper 0 {period}
-vtq1 tq1 0 {qdelay+edge+qwidth}
-vthalf thalf 0 {half}
+* WIRE ESTIMATES
+* the same lines as in the top level
+cwck ck 0 5f
+cwp1 p1 0 40f
+cwp2 p2 0 40f
+cwq1 q1 0 10f
+cwq2 q2 0 10f
+cwa1 a1 0 20f
+cwa2 a2 0 20f
 
-.tran {period/400} {cycles*period}
+* STORAGE HOLD
+* Open in the first runs. The last run closes it to hold storage at 1.25 V and reads the chain's current there.
+vhold hold 0 1.25
+rhold hold vst 1e15
+
+* PERIOD COUNT
+* cnt3 and cnt21 rise at the 3rd and 21st rising edge of ck
+bck ckcopy 0 v = v(ck)
+ack [ckcopy] [ckd] adcck
+.model adcck adc_bridge(in_low={0.4*vdd} in_high={0.6*vdd})
+acnt3 ckd cnt3d div3
+.model div3 d_fdiv(div_factor=4 high_cycles=1 i_count=2)
+acnt21 ckd cnt21d div21
+.model div21 d_fdiv(div_factor=22 high_cycles=1 i_count=2)
+adac [cnt3d cnt21d] [cnt3 cnt21] dacdiv
+.model dacdiv dac_bridge(out_low=0 out_high=1)
 
 .control
 set num_threads=1
-save harv vin vst a1 a2 p1src p2src q1src q2src
-+ i(vharv) i(vp1) i(vp2) i(vq1) i(vq2)
-+ xcore.g0 xcore.g1 xcore.g2 xcore.g3 xcore.g4 xcore.n1 xcore.n2 xcore.n3 xcore.n4
-+ tper tq1 thalf
-run
+let vopen = 0
+let tmax = 0
+let vst_end = -1
+let dv_ok = 0
+let dv_cycle_mv = 0
+let va_min = -1
+let i_in_na = -1
+let p_in_nw = -1
+let vin_dip_pct = -1
+let vh_ok = 0
+let i_vh_na = 0
 
-let per = v(tper)[0]
-let qend = v(tq1)[0]
-let halfper = v(thalf)[0]
-let ncyc = 30
-let nwin = 10
+* PERIOD
+* A short first run measures the timer period at this corner, which sets the step of the others.
+save vin ck cnt3
+stop when v(cnt3) > 0.5
+tran 10n 200m 0 1u uic
+let vfirst = v(vin)[length(time) - 1]/2
+let tper = -1
+meas tran tper trig v(ck) val=$&vfirst rise=2 targ v(ck) val=$&vfirst rise=3
+if tper > 0
+  let tmax = tper/200
+end
+destroy all
+delete all
+reset
 
-* PULSE HEIGHTS
-* a1 and a2 sampled at the end of every pulse after the first cycle, when their charge is delivered
-let va_min = 100
-let k = 1
-while k < ncyc
-  let t1 = k*per + qend - 0.01*per
-  let t2 = t1 + halfper
-  let va = -1
-  meas tran va find v(a1) at=$&t1
-  if va > -1
-    if va < va_min
-      let va_min = va
+* PUMPING FROM 0.99 V
+if tmax > 0
+  save vin ck vst q1 q2 a1 a2 cnt21 i(vcell)
+  stop when v(cnt21) > 0.5
+  tran 10n 200m 0 $&tmax uic
+  let last = length(time) - 1
+  let vopen = v(vin)[last]
+  let half = vopen/2
+  let t11 = -1
+  let t21 = -1
+  meas tran t11 when v(ck)=$&half rise=11
+  meas tran t21 when v(ck)=$&half rise=21
+  if t21 > 0
+    let vst_end = v(vst)[last]
+    let vst11 = -1
+    meas tran vst11 find v(vst) at=$&t11
+    if vst11 > 0
+      let dv_cycle_mv = 100*(vst_end - vst11)
+      let dv_ok = 1
     end
-  else
-    let va_min = -1
-  end
-  let va = -1
-  meas tran va find v(a2) at=$&t2
-  if va > -1
-    if va < va_min
-      let va_min = va
+
+* pulse heights at nine tenths of each q pulse, in ten whole periods before the last
+    let va_min = 100
+    let k = 10
+    while k < 20
+      let tk = -1
+      meas tran tk when v(ck)=$&half rise=$&k
+      let va = -1
+      let tqr = -1
+      let tqf = -1
+      meas tran tqr when v(q1)=$&half rise=1 from=$&tk
+      meas tran tqf when v(q1)=$&half fall=1 from=$&tqr
+      let tq = tqr + 0.9*(tqf - tqr)
+      meas tran va find v(a1) at=$&tq
+      if va < va_min
+        let va_min = va
+      end
+      let va = -1
+      let tqr = -1
+      let tqf = -1
+      meas tran tqr when v(q2)=$&half rise=1 from=$&tk
+      meas tran tqf when v(q2)=$&half fall=1 from=$&tqr
+      let tq = tqr + 0.9*(tqf - tqr)
+      meas tran va find v(a2) at=$&tq
+      if va < va_min
+        let va_min = va
+      end
+      let k = k + 1
     end
-  else
-    let va_min = -1
+
+    let icell = 1
+    meas tran icell avg i(vcell) from=$&t11 to=$&t21
+    let pin = -v(vin)*i(vcell)
+    let pavg = -1
+    meas tran pavg avg pin from=$&t11 to=$&t21
+    let vinavg = -1
+    let vinmin = -1
+    meas tran vinavg avg v(vin) from=$&t11 to=$&t21
+    meas tran vinmin min v(vin) from=$&t11 to=$&t21
+    if icell < 0
+      if pavg > 0
+        if vinmin > 0
+          let i_in_na = -1e9*icell
+          let p_in_nw = 1e9*pavg
+          let vin_dip_pct = 100*(1 - vinmin/vinavg)
+        end
+      end
+    end
+    let f_ck_khz = 1e-3*10/(t21 - t11)
+    echo "f_ck_khz = $&f_ck_khz"
   end
-  let k = k + 1
-end
+  destroy all
+  delete all
+  reset
 
-* STORAGE GAIN
-let tstart = (ncyc - nwin)*per
-let tstop = ncyc*per - 0.002*per
-let vst_start = -1
-let vst_stop = -1
-meas tran vst_start find v(vst) at=$&tstart
-meas tran vst_stop find v(vst) at=$&tstop
-let dv_cycle_mv = (vst_stop - vst_start)/nwin*1e3
-
-* INPUT
-let iharv = -1
-meas tran iharv avg i(vharv) from=$&tstart to=$&tstop
-let i_in_na = -iharv*1e9
-let pharv = -1
-let pclock = 0
-let pwharv = -v(harv)*i(vharv)
-meas tran pharv avg pwharv from=$&tstart to=$&tstop
-let pw = -1
-let pwp1 = -v(p1src)*i(vp1)
-meas tran pw avg pwp1 from=$&tstart to=$&tstop
-let pclock = pclock + pw
-let pw = -1
-let pwp2 = -v(p2src)*i(vp2)
-meas tran pw avg pwp2 from=$&tstart to=$&tstop
-let pclock = pclock + pw
-let pw = -1
-let pwq1 = -v(q1src)*i(vq1)
-meas tran pw avg pwq1 from=$&tstart to=$&tstop
-let pclock = pclock + pw
-let pw = -1
-let pwq2 = -v(q2src)*i(vq2)
-meas tran pw avg pwq2 from=$&tstart to=$&tstop
-let pclock = pclock + pw
-let p_in_nw = (pharv + pclock)*1e9
-
-* SWITCH GATES
-* largest gate excursion against either channel node, the body being the input node
-let v_gs_max = 0
-let vg = vecmax(abs(v(xcore.g0) - v(vin)))
-if vg > v_gs_max
-  let v_gs_max = vg
-end
-let vg = vecmax(abs(v(xcore.g0) - v(xcore.n1)))
-if vg > v_gs_max
-  let v_gs_max = vg
-end
-let vg = vecmax(abs(v(xcore.g1) - v(xcore.n1)))
-if vg > v_gs_max
-  let v_gs_max = vg
-end
-let vg = vecmax(abs(v(xcore.g1) - v(xcore.n2)))
-if vg > v_gs_max
-  let v_gs_max = vg
-end
-let vg = vecmax(abs(v(xcore.g2) - v(xcore.n2)))
-if vg > v_gs_max
-  let v_gs_max = vg
-end
-let vg = vecmax(abs(v(xcore.g2) - v(xcore.n3)))
-if vg > v_gs_max
-  let v_gs_max = vg
-end
-let vg = vecmax(abs(v(xcore.g3) - v(xcore.n3)))
-if vg > v_gs_max
-  let v_gs_max = vg
-end
-let vg = vecmax(abs(v(xcore.g3) - v(xcore.n4)))
-if vg > v_gs_max
-  let v_gs_max = vg
-end
-let vg = vecmax(abs(v(xcore.g4) - v(xcore.n4)))
-if vg > v_gs_max
-  let v_gs_max = vg
-end
-let vg = vecmax(abs(v(xcore.g4) - v(vst)))
-if vg > v_gs_max
-  let v_gs_max = vg
+* CURRENT AT 1.25 V
+  alter rhold = 1
+  save ck cnt21 i(vhold)
+  stop when v(cnt21) > 0.5
+  tran 10n 200m 0 $&tmax uic
+  let vhalf = vopen/2
+  let t11 = -1
+  let t21 = -1
+  meas tran t11 when v(ck)=$&vhalf rise=11
+  meas tran t21 when v(ck)=$&vhalf rise=21
+  if t21 > 0
+    let ihold = 1
+    meas tran ihold avg i(vhold) from=$&t11 to=$&t21
+    if ihold < 0.5
+      let i_vh_na = 1e9*ihold
+      let vh_ok = 1
+    end
+  end
 end
 
 * FIGURES
+if vst_end > 0
+  echo "vst_end = $&vst_end"
+end
+if dv_ok > 0
+  echo "dv_cycle_mv = $&dv_cycle_mv"
+end
 if va_min > 0
-  echo va_min = $&va_min
+  echo "va_min = $&va_min"
 end
-if vst_start > 0
-  if vst_stop > 0
-    echo dv_cycle_mv = $&dv_cycle_mv
-  end
+if i_in_na > 0
+  echo "i_in_na = $&i_in_na"
+  echo "p_in_nw = $&p_in_nw"
+  echo "vin_dip_pct = $&vin_dip_pct"
 end
-if iharv > -1
-  echo i_in_na = $&i_in_na
+if vh_ok > 0
+  echo "i_vh_na = $&i_vh_na"
 end
-if pharv > -1
-  echo p_in_nw = $&p_in_nw
-end
-echo v_gs_max = $&v_gs_max
 .endc
 .end

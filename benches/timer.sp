@@ -1,12 +1,5 @@
 KAYPUL timer and phases from power-up
 
-* RUN LENGTH
-* Nine expected periods at the corner's harvester voltage (0.3 V slow, 0.35 V typical, 0.5 V fast).
-.param period = {vdd < 0.32 ? 0.9m : (vdd > 0.45 ? 7u : 54u)}
-.csparam tstop = {9 * period}
-.csparam tmax = {period / 400}
-.csparam vopen = {vdd}
-
 * HARVESTER
 vsrc src 0 pwl(0 0 10u {vdd})
 rsrc src vin 10k
@@ -15,6 +8,18 @@ xdecap vin 0 kp_decap
 * TIMER AND PHASES
 xtimer vin ck 0 kp_timer
 xphase vin ck p1 p2 q1 q2 0 kp_phase
+
+* PERIOD COUNT
+* cnt3 and cnt7 rise at the 3rd and 7th rising edge of ck
+bck ckcopy 0 v = v(ck)
+ack [ckcopy] [ckd] adcck
+.model adcck adc_bridge(in_low={0.4*vdd} in_high={0.6*vdd})
+acnt3 ckd cnt3d div3
+.model div3 d_fdiv(div_factor=4 high_cycles=1 i_count=2)
+acnt7 ckd cnt7d div7
+.model div7 d_fdiv(div_factor=8 high_cycles=1 i_count=2)
+adac [cnt3d cnt7d] [cnt3 cnt7] dacdiv
+.model dacdiv dac_bridge(out_low=0 out_high=1)
 
 * LOADS
 * 20 pF of flying capacitors and 2 pF of their bottom plates on each phase
@@ -28,8 +33,27 @@ xdriver2 q2 0 sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 
 .control
 set num_threads=1
-save v(vin) v(ck) v(p1) v(p2) v(q1) v(q2) i(vsrc)
-tran 10n $&tstop 0 $&tmax
+
+* STEP
+* A short first run measures the period at this corner, and the second run takes 400 steps a period.
+let tmax = -1
+save vin ck cnt3
+stop when v(cnt3) > 0.5
+tran 10n 200m 0 1u
+let vfirst = v(vin)[length(time) - 1]/2
+let tper = -1
+meas tran tper trig v(ck) val=$&vfirst rise=2 targ v(ck) val=$&vfirst rise=3
+if tper > 0
+  let tmax = tper/400
+end
+destroy all
+delete all
+reset
+
+if tmax > 0
+save v(vin) v(ck) v(p1) v(p2) v(q1) v(q2) i(vsrc) cnt7
+stop when v(cnt7) > 0.5
+tran 10n 200m 0 $&tmax
 
 * LEVELS
 let last = length(time) - 1
@@ -126,6 +150,7 @@ if t6 > 0
   let i_logic_na = i_in_na - 1e9 * 2 * 22e-12 * vavg / period
   echo "i_in_na = $&i_in_na"
   echo "i_logic_na = $&i_logic_na"
+end
 end
 .endc
 .end

@@ -4,8 +4,4 @@
 .subckt kp_boost vin q1 q2 a1 a2 vss
 xdrive vin q1 q2 b1 b2 q1n q2n vss kp_bootdrv
 xpre vin b1 b2 q1n q2n a1 a2 vss kp_preboost
-c1 b1 vss 3f $ wire estimate
-c2 b2 vss 3f $ wire estimate
-c3 q1n vss 3f $ wire estimate
-c4 q2n vss 3f $ wire estimate
 .ends kp_boost

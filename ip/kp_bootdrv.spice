@@ -1,15 +1,17 @@
 .subckt kp_bootdrv vin q1 q2 b1 b2 q1n q2n vss
 * INVERTED PHASES
-xm1 q1n q1 vin vin sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 8 um: q1n rises in 2 us at slow, inside the gap
-xm2 q1n q1 vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4 um: falls in 0.5 us at typical
-xm3 q2n q2 vin vin sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xm4 q2n q2 vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Every PMOS here is l = 0.5 or longer, because a short lvt PMOS at the fast corner leaks more
+* with Vsg = 0 than the NMOS beside it conducts at 0.3 V.
+xm1 q1n q1 vin vin sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ at fast and 0.3 V its off current is a fifth of the NMOS drive
+xm2 q1n q1 vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xm3 q2n q2 vin vin sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm4 q2n q2 vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * LIFT DRIVERS
 * the reservoir is lifted one gate after q, once the output switch is already on
-xm5 q1d q1n vin vin sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm5 q1d q1n vin vin sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xm6 q1d q1n vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 16 um: drops the reservoir well inside the rest time at slow
-xm7 q2d q2n vin vin sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm7 q2d q2n vin vin sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xm8 q2d q2n vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * LIFT CAPACITORS
@@ -21,20 +23,13 @@ xc2b t2 q2d sky130_fd_pr__cap_mim_m3_2 w=15.7 l=15.7
 
 * RESERVOIR PRECHARGE
 * off once b has followed t up, which it does before the lift
-xm9 t1 b1 vin t1 sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm10 t2 b2 vin t2 sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm9 t1 b1 vin t1 sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm10 t2 b2 vin t2 sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * OUTPUT
-xm11 b1 q1n t1 t1 sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm11 b1 q1n t1 t1 sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm12 b1 q1n vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ short and wide: b must fall inside the gap at slow
-xm13 b2 q2n t2 t2 sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm13 b2 q2n t2 t2 sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm14 b2 q2n vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
-* PARASITIC ESTIMATES
-c1 q1d vss 15f $ MIM bottom plate over substrate
-c2 q2d vss 15f $ MIM bottom plate over substrate
-c3 t1 vss 3f $ wire estimate
-c4 t2 vss 3f $ wire estimate
-c5 q1n vss 2f $ wire estimate
-c6 q2n vss 2f $ wire estimate
 .ends kp_bootdrv

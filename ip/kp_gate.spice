@@ -37,6 +37,9 @@ xstart_b kick sense vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 p
 xpass_p gate drive_n bias vst sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * lvt, so the gate is held low even at VST = 0.2 V
 xpass_n gate drive_n vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* native leakage holds the gate down below VST = 0.2 V, where at the fast corner every lvt device here is half on
+* and the gate would follow storage; it takes about 0.1 uA from the replica while fire is high
+xgate_leak gate vss vss vss sky130_fd_pr__nfet_05v0_nvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * lvt tail: its gate sits near 0.56 V, which leaves the output mirror 0.2 V at VL
 xsource tail gate vss vss sky130_fd_pr__nfet_01v8_lvt w=50 l=0.5 ad=14.5 as=14.5 pd=100.6 ps=100.6 m=12 mult=12
 

@@ -2,7 +2,7 @@
 
 * CLOCK COMPLEMENT
 xck_invertp ck_bar ck vin vin sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xck_invertn ck_bar ck vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xck_invertn ck_bar ck vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * STAGE 1 SET RAMP
 xcharge_set1 ramp_set1 ck vin vin sky130_fd_pr__pfet_01v8_lvt w=0.84 l=2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=5 mult=5 $ off leakage brakes the ramp by about 20 % at fast and 1 % at typical, keeping fast under 200 kHz
@@ -23,12 +23,12 @@ xsharp_reset1n reset1 ramp_reset1 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 
 * STAGE 1 LATCH
 xlatch_q1p1 latch_q1_m1 reset1 vin vin sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xlatch_q1p2 tap1 tap_bar1 latch_q1_m1 vin sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xlatch_q1n1 tap1 reset1 vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xlatch_q1n2 tap1 tap_bar1 vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xlatch_q1n1 tap1 reset1 vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xlatch_q1n2 tap1 tap_bar1 vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xlatch_qb1p1 latch_qb1_m1 set1 vin vin sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xlatch_qb1p2 tap_bar1 tap1 latch_qb1_m1 vin sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xlatch_qb1n1 tap_bar1 set1 vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xlatch_qb1n2 tap_bar1 tap1 vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xlatch_qb1n1 tap_bar1 set1 vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xlatch_qb1n2 tap_bar1 tap1 vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * STAGE 2 SET RAMP
 xcharge_set2 ramp_set2 tap1 vin vin sky130_fd_pr__pfet_01v8_lvt w=0.84 l=2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=5 mult=5
@@ -49,12 +49,12 @@ xsharp_reset2n reset2 ramp_reset2 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 
 * STAGE 2 LATCH
 xlatch_q2p1 latch_q2_m1 reset2 vin vin sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xlatch_q2p2 tap2 tap_bar2 latch_q2_m1 vin sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xlatch_q2n1 tap2 reset2 vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xlatch_q2n2 tap2 tap_bar2 vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xlatch_q2n1 tap2 reset2 vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xlatch_q2n2 tap2 tap_bar2 vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xlatch_qb2p1 latch_qb2_m1 set2 vin vin sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xlatch_qb2p2 tap_bar2 tap2 latch_qb2_m1 vin sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xlatch_qb2n1 tap_bar2 set2 vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xlatch_qb2n2 tap_bar2 tap2 vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xlatch_qb2n1 tap_bar2 set2 vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xlatch_qb2n2 tap_bar2 tap2 vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * STAGE 3 SET RAMP
 xcharge_set3 ramp_set3 tap2 vin vin sky130_fd_pr__pfet_01v8_lvt w=0.84 l=2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=5 mult=5
@@ -75,12 +75,12 @@ xsharp_reset3n reset3 ramp_reset3 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 
 * STAGE 3 LATCH
 xlatch_q3p1 latch_q3_m1 reset3 vin vin sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xlatch_q3p2 tap3 tap_bar3 latch_q3_m1 vin sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xlatch_q3n1 tap3 reset3 vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xlatch_q3n2 tap3 tap_bar3 vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xlatch_q3n1 tap3 reset3 vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xlatch_q3n2 tap3 tap_bar3 vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xlatch_qb3p1 latch_qb3_m1 set3 vin vin sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xlatch_qb3p2 tap_bar3 tap3 latch_qb3_m1 vin sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xlatch_qb3n1 tap_bar3 set3 vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xlatch_qb3n2 tap_bar3 tap3 vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xlatch_qb3n1 tap_bar3 set3 vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xlatch_qb3n2 tap_bar3 tap3 vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * DECODE
 xdecode_q1p1 decode_q1_m1 ck_bar vin vin sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ p1_short holds q1 off until p1 is nearly up
@@ -113,13 +113,13 @@ xsense_p1_downp p1_down p1 vin vin sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1
 xsense_p1_downn p1_down p1 vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xsense_p1_busyp p1_busy p1_down vin vin sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xsense_p1_busyn p1_busy p1_down vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsense_p1_shortp p1_short p1 vin vin sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ weak pull-down puts the threshold well above VIN/2
+xsense_p1_shortp p1_short p1 vin vin sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ weak pull-down puts the threshold well above VIN/2
 xsense_p1_shortn p1_short p1 vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsense_p2_downp p2_down p2 vin vin sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xsense_p2_downn p2_down p2 vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xsense_p2_busyp p2_busy p2_down vin vin sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xsense_p2_busyn p2_busy p2_down vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsense_p2_shortp p2_short p2 vin vin sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsense_p2_shortp p2_short p2 vin vin sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsense_p2_shortn p2_short p2 vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * P1 DRIVER

@@ -1,97 +1,108 @@
 .subckt kp_schmitt vst fire ref vss
 
 * REFERENCE
-* four stacked native-over-diode cells; each diode carries the cells above it, so the widths step 4:3:2:1
-* long native keeps each cell near 0.03 nA
+* three stacked native-over-diode cells; each diode carries the cells above it, so the widths step 3:2:1
 xnat1 vst vss r1 vss sky130_fd_pr__nfet_05v0_nvt w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xdio1 r1 r1 vss vss sky130_fd_pr__nfet_01v8_lvt w=48 l=4 ad=13.92 as=13.92 pd=96.58 ps=96.58
 xnat2 vst r1 r2 vss sky130_fd_pr__nfet_05v0_nvt w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xdio2 r2 r2 r1 r1 sky130_fd_pr__nfet_01v8_lvt w=36 l=4 ad=10.44 as=10.44 pd=72.58 ps=72.58
-xnat3 vst r2 r3 vss sky130_fd_pr__nfet_05v0_nvt w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xdio3 r3 r3 r2 r2 sky130_fd_pr__nfet_01v8_lvt w=24 l=4 ad=6.96 as=6.96 pd=48.58 ps=48.58
-xnat4 vst r3 ref vss sky130_fd_pr__nfet_05v0_nvt w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xdio4 ref ref r3 r3 sky130_fd_pr__nfet_01v8_lvt w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
-* 3.6 pF: the gates of both pairs kick ref by a few mV when the quick pair switches on
+xdio2 r2 r2 r1 r1 sky130_fd_pr__nfet_01v8_lvt w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xnat3 vst r2 ref vss sky130_fd_pr__nfet_05v0_nvt w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdio3 ref ref r2 r2 sky130_fd_pr__nfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xhold ref vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=2 mult=2
 
 * DIVIDER
-* seven identical diodes, each in its own p-well, split VST in sevenths at every corner
-xdiv1 n1 n1 vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xdiv2 n2 n2 n1 n1 sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xdiv3 n3 n3 n2 n2 sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xdiv4 n4 n4 n3 n3 sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xdiv5 n5 n5 n4 n4 sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xdiv6 n6 n6 n5 n5 sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xdiv7 vst vst n6 n6 sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* capacitive 3:4 split on n3 tracks the burst droop, which the diodes are far too slow to follow
-xtop vst n3 sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=6 mult=6
-xbot n3 vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=8 mult=8
+* fourteen identical diodes, each in its own p-well: VH is 14/3 of ref and VL 14/5
+* w = 16 at l = 0.25 keeps the string near 30 pA at the slow corner, far above the simulator's 1 pA/V gmin
+xdiv1 n1 n1 vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.25 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xdiv2 n2 n2 n1 n1 sky130_fd_pr__nfet_01v8_lvt w=16 l=0.25 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xdiv3 n3 n3 n2 n2 sky130_fd_pr__nfet_01v8_lvt w=16 l=0.25 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xdiv4 n4 n4 n3 n3 sky130_fd_pr__nfet_01v8_lvt w=16 l=0.25 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xdiv5 n5 n5 n4 n4 sky130_fd_pr__nfet_01v8_lvt w=16 l=0.25 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xdiv6 n6 n6 n5 n5 sky130_fd_pr__nfet_01v8_lvt w=16 l=0.25 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xdiv7 n7 n7 n6 n6 sky130_fd_pr__nfet_01v8_lvt w=16 l=0.25 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xdiv8 n8 n8 n7 n7 sky130_fd_pr__nfet_01v8_lvt w=16 l=0.25 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xdiv9 n9 n9 n8 n8 sky130_fd_pr__nfet_01v8_lvt w=16 l=0.25 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xdiv10 n10 n10 n9 n9 sky130_fd_pr__nfet_01v8_lvt w=16 l=0.25 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xdiv11 n11 n11 n10 n10 sky130_fd_pr__nfet_01v8_lvt w=16 l=0.25 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xdiv12 n12 n12 n11 n11 sky130_fd_pr__nfet_01v8_lvt w=16 l=0.25 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xdiv13 n13 n13 n12 n12 sky130_fd_pr__nfet_01v8_lvt w=16 l=0.25 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xdiv14 vst vst n13 n13 sky130_fd_pr__nfet_01v8_lvt w=16 l=0.25 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* capacitive splits in the same ratios carry both taps through the burst droop, which the diodes can't follow
+xtop3 vst n3 sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=3 mult=3
+xbot3 n3 vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=11 mult=11
+xtop5 vst n5 sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=5 mult=5
+xbot5 n5 vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=9 mult=9
 
 * TAP SELECT
-* n2 (two sevenths of VST) while waiting, n3 (three sevenths) once fired
-xsel2 n2 state_n tap vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsel3 n3 state tap vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* n3 while waiting, n5 once fired, both keyed from state so that a preset of state alone sets the tap;
+* both switches sit in a p-well on the tap, so no junction loads the string
+xsel3 n3 fire_n tap tap sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsel5 n5 state tap tap sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * BIAS
-* native leakage sets the idle bias, about 0.1 nA at typical; it falls and rises with the harvester's own current
+* native leakage sets the idle bias, about 0.2 nA at typical, so it falls and rises with the timer's current
 xleak pb vss vss vss sky130_fd_pr__nfet_05v0_nvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xbias pb pb vst vst sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* microamperes through the same diode once fired
-xfired pb state vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtail common pb vst vst sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2 mult=2
-* regular flavour and l = 0.35 so it leaks nothing while waiting
-xboost quick state_n vst vst sky130_fd_pr__pfet_01v8 w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xbias pb pb vst vst sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* microamperes into the same diode while fire is high, for a quick release at VL; keyed from fire, which rises
+* only after the tap has moved to n5, because a stronger bias any earlier lifts decide_n and state_n against the flip
+xfired pb fire vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * COMPARATOR
-* each pair has a double-width copy of its ref device as the second-stage load, and xgain is
-* twice a load diode, so the second stage trips where the pair balances
-xinref d1 ref common common sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xintap d2 tap common common sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xcopy state ref common common sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2 mult=2
-* short pair on its own well, tied to VST only once fired, for a fast release at VL
-xquick_ref d1 ref quick quick sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xquick_tap d2 tap quick quick sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xquick_copy state ref quick quick sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2 mult=2
+xtail common pb vst vst sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2 mult=2
+xinref d1 ref common vst sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xintap d2 tap common vst sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xload1 d1 d1 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xload2 d2 d1 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xgain state d2 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=2 mult=2
+xgain decide d2 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xgain_p decide pb vst vst sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* LATCH
+* decide_n and state_n have bias copies for pull-ups, so each sits at a rail while waiting and moves only once
+* decide has swung past a full NMOS threshold; state is a full inverter of state_n whose keeper closes the loop
+* through xkeep_n, so the flip completes in nanoseconds once state_n reaches its trip point
+xdecide_p decide_n pb vst vst sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdecide_n decide_n decide vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xstate_n_p state_n pb vst vst sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xset state_n decide set_enable vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xset_enable set_enable pg vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xkeep_n state_n state vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xstate_p state state_n vst vst sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xreset state decide_n vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xkeep state state_n vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xclear state pg_n vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* POWER GOOD
+* a regular NMOS over an lvt diode against native leakage trips between 0.36 and 0.49 V over the corners,
+* because the two currents track; the pull-up must not come from pb, which the fired bias would lift
+xpg_leak vst pg_n pg_n vss sky130_fd_pr__nfet_05v0_nvt w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpg_sense pg_n vst pg_stack vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpg_diode pg_stack pg_stack vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpg_p pg pb vst vst sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpg_n pg pg_n vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * OUTPUT
-* state_n pull-up is a copy of the bias, so the stage draws no crowbar current while state creeps up
-xstb_p state_n pb vst vst sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* defines state_n when VST is too low to bias anything
-xstb_hold vst state_n state_n vss sky130_fd_pr__nfet_05v0_nvt w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xstb_n state_n state vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* strong pull-up for the release, enabled by fire_b only after the flip has settled
-xrelease_en lift fire_b vst vst sky130_fd_pr__pfet_01v8 w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xrelease state_n state lift vst sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* regular pull-up is dead below about 0.5 V, so fire stays low while storage charges from empty
-xout_n fire state_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xout_p fire state_n vst vst sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-* RELEASE ENABLE
-* slow fall of fire_b (long pull-down into 57 fF) keeps the release path off through the flip
-xfire_bn fire_b fire vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xfire_bp fire_b fire vst vst sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xfire_delay fire_b vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+* fire follows state, which the release pulls down hard; the lvt pull-up holds fire_n at VST and the
+* regular one on fire is dead below about 0.5 V, so fire stays low while storage charges from empty
+xbuf_p fire_n state vst vst sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbuf_n fire_n state vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xout_p fire fire_n vst vst sky130_fd_pr__pfet_01v8 w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xout_n fire fire_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * WIRE ESTIMATE
 cw1 r1 vss 2f
 cw2 r2 vss 2f
-cw3 n1 vss 2f
-cw4 n2 vss 2f
-cw5 n4 vss 2f
-cw6 n5 vss 2f
-cw7 n6 vss 2f
-cw8 r3 vss 2f
-cw9 tap vss 2f
-cw10 common vss 2f
-cw11 d1 vss 2f
-cw12 d2 vss 2f
-cw13 state vss 2f
-cw14 state_n vss 2f
-cw15 pb vst 2f
-cw16 quick vss 2f
-cw17 fire_b vss 1f
-cw18 lift vss 1f
+cw3 tap vss 2f
+cw4 common vss 2f
+cw5 d1 vss 2f
+cw6 d2 vss 2f
+cw7 decide vss 2f
+cw8 decide_n vss 2f
+cw9 state vss 2f
+cw10 state_n vss 2f
+cw11 pb vst 2f
+cw12 pg vss 2f
+cw13 pg_n vss 2f
+cw14 set_enable vss 1f
+cw15 pg_stack vss 1f
+cw16 fire_n vss 2f
 .ends kp_schmitt

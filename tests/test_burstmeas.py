@@ -122,3 +122,78 @@ def test_time_running_backwards_fails():
     time, outp, outn, gate, vst = burst(RAMP)
     with pytest.raises(burstmeas.BurstError):
         burstmeas.measure(time[::-1], outp, outn, gate, vst)
+
+
+# STEPS PER CYCLE
+
+def test_steps_per_cycle_known_answer():
+    time, outp, outn, gate, vst = burst(RAMP)
+    result = burstmeas.measure(time, outp, outn, gate, vst)
+    # 5 ps steps against a 410 ps carrier period
+    assert result["steps_per_cycle"] == pytest.approx(1 / (CARRIER * 5e-12), rel=0.02)
+
+
+@pytest.mark.parametrize("coarse_from", [200e-9, 420e-9])
+def test_coarse_stretch_sets_steps_per_cycle(coarse_from):
+    # a 20 ns stretch of 30 ps steps inside the hold, early or late, decides the figure
+    fine = np.arange(0.0, 700e-9, 5e-12)
+    fine = fine[(fine < coarse_from) | (fine >= coarse_from + 20e-9)]
+    time = np.sort(np.concatenate([fine, np.arange(coarse_from, coarse_from + 20e-9, 30e-12)]))
+    amplitude = np.interp(time, *zip(*RAMP))
+    difference = amplitude * np.sin(2 * np.pi * CARRIER * time)
+    gate = 0.6 * np.clip((time - 100e-9) / 2e-9, 0, 1) * np.clip((600e-9 - time) / 2e-9, 0, 1)
+    result = burstmeas.measure(time, 1.0 + difference / 2, 1.0 - difference / 2, gate)
+    assert result["steps_per_cycle"] == pytest.approx(1 / (CARRIER * 30e-12), rel=0.05)
+
+
+# FIRED
+
+def preset_case(rise_at, amplitude=0.3):
+    time, outp, outn, gate, vst = burst([(0, 0), (101e-9, 0), (161e-9, amplitude), (500e-9, amplitude),
+                                         (600e-9, 0), (700e-9, 0)])
+    preset = np.full(time.size, 1.150)
+    # storage creeps from 2 mV below its preset to 3 mV above, crossing preset + 1 mV at rise_at
+    vst = 1.148 + 3e-3 * np.clip((time - rise_at) / 1e-9 + 1, 0, 5 / 3)
+    return time, outp, outn, gate, vst, preset
+
+
+def test_fired_after_storage_rose():
+    result = burstmeas.measure(*preset_case(rise_at=60e-9))
+    assert result["t_risen"] == pytest.approx(60e-9, abs=0.1e-9)
+    assert result["fired"] == 1
+
+
+def test_closure_before_storage_rose_is_not_fired():
+    result = burstmeas.measure(*preset_case(rise_at=140e-9))
+    assert "t_start" in result
+    assert result["fired"] == 0
+
+
+def test_weak_carrier_is_not_fired():
+    result = burstmeas.measure(*preset_case(rise_at=60e-9, amplitude=0.09))
+    assert result["fired"] == 0
+
+
+def test_command_prints_fired_and_steps(tmp_path):
+    time, outp, outn, gate, vst, preset = preset_case(rise_at=60e-9)
+    raw = tmp_path / "burst.raw"
+    write_raw(raw, {"time": time, "v(outp)": outp, "v(outn)": outn, "v(xgate.gate)": gate, "v(vst)": vst,
+                    "preset": preset})
+    result = subprocess.run([sys.executable, str(ROOT / "tools" / "burstmeas.py"), "--raw", str(raw),
+                             "--gate", "xgate.gate", "--vst", "vst", "--preset", "preset"],
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    figures = dict(line.split(" = ") for line in result.stdout.splitlines() if " = " in line)
+    assert figures["fired"] == "1"
+    assert float(figures["steps_per_cycle"]) == pytest.approx(82.0, abs=1.5)
+
+
+def test_missing_preset_column_fails(tmp_path):
+    time, outp, outn, gate, vst, preset = preset_case(rise_at=60e-9)
+    raw = tmp_path / "burst.raw"
+    write_raw(raw, {"time": time, "v(outp)": outp, "v(outn)": outn, "v(xgate.gate)": gate, "v(vst)": vst})
+    result = subprocess.run([sys.executable, str(ROOT / "tools" / "burstmeas.py"), "--raw", str(raw),
+                             "--gate", "xgate.gate", "--vst", "vst", "--preset", "preset"],
+                            capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "fired" not in result.stdout

@@ -146,3 +146,31 @@ def test_undefined_subcircuit_fails(tmp_path):
     netlist.write_text("case\nx1 in out 0 nokit_block\n.end\n")
     result = run("--netlist", netlist, "--raw", CASES / "pair_raw.txt")
     assert result.returncode != 0
+
+
+# COVER
+
+def test_cover_held_by_every_record_passes(tmp_path):
+    whole = tmp_path / "whole.raw"
+    write_binary_raw(whole, ["time", "v(in)", "v(out)", "v(x1.mid)"], [[0, 0, 0, 0], [1, 1.0, 0.2, 0.1]])
+    burst = tmp_path / "burst.raw"
+    write_binary_raw(burst, ["time", "v(in)", "v(out)", "v(x1.mid)"], [[0, 0, 0, 0], [1, 1.9, 0.0, 0.5]])
+    result = run("--netlist", CASES / "pair.sp", "--raw", whole, "--raw", burst, "--cover", "x1.xa")
+    assert result.returncode == 0, result.stderr
+    assert "v_stress = 1.9000" in result.stdout
+
+
+def test_cover_net_missing_from_a_record_fails(tmp_path):
+    whole = tmp_path / "whole.raw"
+    write_binary_raw(whole, ["time", "v(in)", "v(out)", "v(x1.mid)"], [[0, 0, 0, 0], [1, 1.0, 0.2, 0.1]])
+    burst = tmp_path / "burst.raw"
+    write_binary_raw(burst, ["time", "v(in)", "v(out)"], [[0, 0, 0], [1, 1.9, 0.0]])
+    result = run("--netlist", CASES / "pair.sp", "--raw", whole, "--raw", burst, "--cover", "x1.xa")
+    assert result.returncode != 0
+    assert "burst.raw" in result.stderr
+    assert "v_stress" not in result.stdout
+
+
+def test_cover_of_an_unknown_instance_fails():
+    result = run("--netlist", CASES / "pair.sp", "--raw", CASES / "pair_raw.txt", "--cover", "x1.xz")
+    assert result.returncode != 0

@@ -11,6 +11,8 @@ from vstress import StressError, read_raw, voltage_lookup
 
 THRESHOLD_VPP = 0.2
 GATE_ON = 0.3  # the tail conducts its burst current only above this gate voltage
+RISE = 0.001  # storage counts as risen this far above its preset
+STEP_WINDOW = 10  # carrier periods in each window of the step count
 
 
 class BurstError(Exception):
@@ -51,7 +53,18 @@ def carrier_period(time, difference, after):
     return (near[-1] - near[0]) / (near.size - 1)
 
 
-def measure(time, outp, outn, gate, vst=None, threshold=THRESHOLD_VPP):
+def steps_per_cycle(time, begin, end, period):
+    """Fewest time points per carrier period in any window of STEP_WINDOW periods from begin to end."""
+    span = STEP_WINDOW * period
+    if end - begin <= span:
+        count = np.count_nonzero((time > begin) & (time <= end))
+        return count * period / (end - begin)
+    starts = np.append(np.arange(begin, end - span, span), end - span)
+    counts = [np.count_nonzero((time > start) & (time <= start + span)) for start in starts]
+    return min(counts) / STEP_WINDOW
+
+
+def measure(time, outp, outn, gate, vst=None, preset=None, threshold=THRESHOLD_VPP):
     if time.size < 3 or np.any(np.diff(time) < 0):
         raise BurstError("time is not increasing")
     t_close, settled = closure_time(time, gate)
@@ -63,6 +76,11 @@ def measure(time, outp, outn, gate, vst=None, threshold=THRESHOLD_VPP):
     if vst is not None:
         before = max(time[0], t_close - 1e-12)
         result["vst_fire"] = float(np.interp(before, time, vst))
+    if preset is not None and vst is not None:
+        risen = np.nonzero(vst > preset + RISE)[0]
+        result["fired"] = 0
+        if risen.size:
+            result["t_risen"] = time[risen[0]]
     if period is None:
         return result
     result["f_carrier"] = 1.0 / period
@@ -93,6 +111,9 @@ def measure(time, outp, outn, gate, vst=None, threshold=THRESHOLD_VPP):
     end = edges[first + below[0]] if below.size else edges[-1]
     result["t_hold"] = end - edges[first + 1]
     result["held_to_end"] = below.size == 0
+    result["steps_per_cycle"] = steps_per_cycle(time, t_close, end, period)
+    if "t_risen" in result and result["t_risen"] < t_close:
+        result["fired"] = 1
     return result
 
 
@@ -104,22 +125,28 @@ def main(argv=None):
     parser.add_argument("--outn", default="outn")
     parser.add_argument("--gate", required=True)
     parser.add_argument("--vst")
+    parser.add_argument("--preset", help="a column holding storage's preset; fired is printed when given")
     args = parser.parse_args(argv)
+    if args.preset and not args.vst:
+        parser.error("--preset needs --vst")
 
     try:
         names, values = read_raw(args.raw)
         lookup = voltage_lookup(names)
-        missing = [n for n in ["time", args.outp, args.outn, args.gate] + ([args.vst] if args.vst else [])
-                   if n.lower() not in lookup]
+        wanted = ["time", args.outp, args.outn, args.gate] + [n for n in (args.vst, args.preset) if n]
+        missing = [n for n in wanted if n.lower() not in lookup]
         if missing:
             raise BurstError(f"not in the raw file: {', '.join(missing)}")
         column = lambda name: values[:, lookup[name.lower()]]
         result = measure(column("time"), column(args.outp), column(args.outn), column(args.gate),
-                         column(args.vst) if args.vst else None)
+                         column(args.vst) if args.vst else None,
+                         column(args.preset) if args.preset else None)
     except (StressError, BurstError) as error:
         print(f"burstmeas: {error}", file=sys.stderr)
         return 2
 
+    if args.preset:
+        print(f"fired = {result.get('fired', 0)}")
     if "t_close" not in result:
         print(f"the tail's gate reaches only {result['gate_max']:.3f} V, below {GATE_ON} V: no burst to measure")
         return 0
@@ -137,6 +164,7 @@ def main(argv=None):
         return 0
     print(f"t_start = {result['t_start'] * 1e9:.3f}")
     print(f"t_hold = {result['t_hold'] * 1e9:.3f}")
+    print(f"steps_per_cycle = {result['steps_per_cycle']:.1f}")
     if result["held_to_end"]:
         print("the carrier was still above the threshold when the record ended")
     return 0

@@ -233,13 +233,17 @@ def worst_stress(devices, names, values, require_all=True):
     return worst, uncovered
 
 
-def stress_over_records(devices, raws):
-    """Every device must be held whole by at least one record."""
+def stress_over_records(devices, raws, cover=()):
+    """Every device must be held whole by at least one record, and those under a cover prefix by every record."""
     worst = (-1.0, None, None, None, None)
     covered = set()
     for raw in raws:
         names, values = read_raw(raw)
         (value, path, pair, index), uncovered = worst_stress(devices, names, values, require_all=False)
+        partial = [p for p in uncovered if any(p.startswith(prefix + ".") for prefix in cover)]
+        if partial:
+            raise StressError(f"{len(partial)} devices under {', '.join(cover)} have a net missing from "
+                              f"{os.path.basename(raw)}, first {partial[0]}")
         covered.update(d[0] for d in devices if d[0] not in uncovered)
         if value > worst[0]:
             lookup = voltage_lookup(names)
@@ -258,12 +262,17 @@ def main(argv=None):
     parser.add_argument("--raw", action="append", help="a record of node voltages; repeat for several")
     parser.add_argument("--instance", default="x1")
     parser.add_argument("--name", default="v_stress")
+    parser.add_argument("--cover", action="append", default=[],
+                        help="an instance path whose devices every record must hold whole; repeat for several")
     args = parser.parse_args(argv)
     raws = args.raw or [os.path.join(directory, "stress.raw")]
 
     try:
         devices = devices_under(args.netlist, args.instance)
-        value, path, pair, time, raw = stress_over_records(devices, raws)
+        unknown = [c for c in args.cover if not any(d[0].startswith(c.lower() + ".") for d in devices)]
+        if unknown:
+            raise StressError(f"no device under {unknown[0]}")
+        value, path, pair, time, raw = stress_over_records(devices, raws, [c.lower() for c in args.cover])
     except StressError as error:
         print(f"vstress: {error}", file=sys.stderr)
         return 2
