@@ -30,6 +30,9 @@ op
 let period = 1/v(rate)
 let tmax = 0.05*period
 set period = "$&period"
+* the operating point above leaves its solution behind, and a uic start after it kept the divider's inner nodes
+* far below their share at the slow corner, so the circuit is reset before the transient
+reset
 save vst fire xgate.gate i(vsense) i(vleak_sense) leak_drain
 stop when v(fire) > 0.5
 tran 10u 5 0 $&tmax uic

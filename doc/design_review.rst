@@ -78,3 +78,86 @@ Second review
      - high
      - The case held for the plan. The tail current is raised to about 1 mA and the amplitude is taken as (2/pi) I Rp, so 1 mA gives at most about 195 mV differential peak for a fully switched pair. kp_gate's tail gives 1.17 mA at VH and 0.86 mA at VL at typical.
      - Rows ``osc_start`` and ``osc_hold``, and bench figure ``burst.i_burst_ma``.
+
+Review of the first landing
+---------------------------
+
+The landed design was read as a designer reads it, from the netlists, the bench decks and the waveforms of the CI runs. Each finding below was repaired in the next round of work, and the notes named in the table give the runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - Whole chain at typical. The 0.9 us after closure held 37 time points at 5 to 30 ns steps, outp - outn changed sign at every step by a few uV, storage ran down as a plain 1 mA load, and fired was still 1.
+     - high
+     - The burst is integrated in a run of its own. An XSPICE pacer lays 16 ps breakpoints from the flip of fire, and a 6.7 GHz bench tone then holds the steps near 9 ps through the hold. fired counts only a carrier that reaches 200 mVpp. From the same storage voltage the whole chain and the burst blocks alone gave the same carrier, start and hold (whole-burst-steps.md).
+     - Project rows ``whole_osc_start``, ``whole_osc_hold`` and ``whole_burst_steps`` at every corner, and rows ``bursts`` and ``mc_fires`` through the new fired.
+   * - L2
+     - Burst bench at typical. Charged through 100 kOhm from 5 VIN, the burst started from 1.36 V against a threshold of 1.137 V, with a 2.2 mA tail peak.
+     - high
+     - The bench finds VH with a slow climb of a second trigger copy, presets storage 2 mV below it with the latch low, and charges it with a leakage-based charger at the chain's rate. It prints storage at closure less VH.
+     - Project row ``closure_at_vh`` at every corner, rows ``osc_start`` and ``osc_hold``.
+   * - L3
+     - Whole chain. The Schmitt trigger fired 35 mV below its static threshold at a time set by the steps, never at slow, and at 0.54 to 0.60 V at fast.
+     - high
+     - The decision is held by a latch that only the comparator's full decision flips, and a power-good detector holds the latch low below 0.36 to 0.49 V (schmitt-latch.md).
+     - Project rows ``charge_fires``, ``charge_vst_fire``, ``charge_gate_off`` and ``closure_at_vh`` at every corner.
+   * - L4
+     - Whole chain at 0.5 V input, typical. 2.15 V across a kp_phase PMOS whose stack node read -1.8 V in a run with 1 us trapezoidal steps.
+     - high
+     - A rerun of the same stretch with steps of at most 20 ns kept every stack node within 63 mV of the rails, so the excursion was the integration's. The stress figure now comes from a pumping record at steps of at most 100 ns and the burst record (phase-stack-node-stress.md).
+     - Row ``stress_0v5`` at every corner.
+   * - L5
+     - Whole chain at fast. Both operating points fell back to transient ones and the run was void.
+     - medium
+     - The harvester ramps from 0 V over the first 5 us, so the operating point is solved with the timer and the logic unpowered (whole-operating-point.md).
+     - Rows ``bursts``, ``vst_at_fire`` and ``stress_0v5`` at fast. The post step still voids a run that falls back.
+   * - L6
+     - Charge bench at a crossing such as ss at 70 C. The charger's current was picked by temperature.
+     - medium
+     - The charger mirrors the off current of a bench nfet_05v0_nvt, the element that sets the timer, calibrated once at typical (charge-bench-charger.md).
+     - Project rows ``charge_fires``, ``charge_vst_fire``, ``charge_gate_off`` and ``charge_load_ratio``, and the crossing runs.
+   * - L7
+     - Whole chain at 0.30 V input, typical. The q pulses were 8.4 and 2.4 us of a 27 us half period, so the pre-boost settled in its low state and storage did not rise.
+     - high
+     - Wider pull-downs in the delay stages of kp_phase and a timer whose half period stretches as VIN falls (boost-start-low-input.md).
+     - Project rows ``chain_start_0v30`` and ``pump_gain_0v30`` at typical, and row ``vst_reach`` of the drawn core at every corner.
+
+Review of the changed plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R9
+     - Any bench that charges before its burst. One maximum step for the whole run, and default tolerances give about 14 points a carrier period, which reads the carrier 1.6 % low.
+     - high
+     - Breakpoints laid from the flip of fire by an XSPICE pacer, then a bench tone, in both burst benches.
+     - Project rows ``whole_burst_steps`` and ``burst_steps`` (at least 40 points a period).
+   * - R10
+     - Fast corner, low MIM. A tail of 1.2 mA and a window of 0.32 V gave a hold under 200 ns.
+     - medium
+     - VH - VL is at least 0.46 V at every corner from the new divider taps. The tail's range over the hold is printed by the burst bench.
+     - Project rows ``tail_ceiling`` and ``tail_floor``, rows ``osc_hold`` and ``whole_osc_hold``.
+   * - R11
+     - Timer bench. A gap measured to the nearest p edge passes a swapped decode.
+     - medium
+     - gap_pct pairs each q with its own p by name and includes the non-overlap of p1 and p2.
+     - Project row ``phase_gap`` at every corner, and the planted logic fault.
+   * - R12
+     - ff, 70 C, 0.3 V input. The storage load tracks the hot timer while the input sags.
+     - medium
+     - The charge and burst benches print the chain's current near VH over the storage load.
+     - Project rows ``charge_load_ratio`` and ``burst_load_ratio``, and the crossing runs.

@@ -27,14 +27,18 @@ xreplica bias bias vss vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.5 ad=6.96 as=6.9
 xreset nb fire_n vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * START-UP
-* pulls np down until the replica carries current; a kick capacitor on np would draw microamperes as VST droops
+* pulls np down until the replica carries current; a kick capacitor on np would draw microamperes as VST droops.
+* The lvt sense lets go earlier than a regular one would, which keeps the overshoot of the wider start-up down
 xsense_p sense bias vst vst sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xsense_n sense bias vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xstart_a np drive kick vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xstart_b kick sense vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsense_n sense bias vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xstart_a np drive kick vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xstart_b kick sense vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * TAIL SWITCH
 xpass_p gate drive_n bias vst sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* the NMOS half carries the tail gate's first charge, because at the slow corner the PMOS sees only about 0.6 V
+* of drive and the gate took about 60 ns to reach half its value
+xpass_tg gate drive bias vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * lvt, so the gate is held low even at VST = 0.2 V
 xpass_n gate drive_n vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * native leakage holds the gate down below VST = 0.2 V, where at the fast corner every lvt device here is half on

@@ -67,7 +67,9 @@ xset state_n decide set_enable vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29
 xset_enable set_enable pg vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xkeep_n state_n state vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xstate_p state state_n vst vst sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xreset state decide_n vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xreset state decide_n release vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xwait release fire_n vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xarm release armed vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xkeep state state_n vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xclear state pg_n vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
@@ -79,6 +81,12 @@ xpg_sense pg_n vst pg_stack vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=
 xpg_diode pg_stack pg_stack vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xpg_p pg pb vst vst sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpg_n pg pg_n vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* RELEASE BLANKING
+* the reset path is cut for about 30 ns after fire rises, because the fired bias lifts decide_n before decide
+* has settled and at the slow corner that cleared the latch right after the flip
+xdelay fire armed vss sky130_fd_pr__res_high_po w=0.35 l=150
+xarm_cap armed vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 
 * OUTPUT
 * fire follows state, which the release pulls down hard; the lvt pull-up holds fire_n at VST and the
@@ -105,4 +113,5 @@ cw13 pg_n vss 2f
 cw14 set_enable vss 1f
 cw15 pg_stack vss 1f
 cw16 fire_n vss 2f
+cw17 release vss 1f
 .ends kp_schmitt

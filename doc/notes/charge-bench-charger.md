@@ -12,4 +12,8 @@ At slow the charger delivers about 1.7 times the pump bench's figure, because th
 
 ## Slow corner
 
-Charged from empty at slow, storage reached 1.362 V without firing (`signoff sim signoff/kaypul.toml charge --corner slow --samples 0`, schematic, 2026-12-20). At the end of that run n3, and with it the tap, sat at 0.088 V where the divider gives 0.292 V, so the comparator still saw the tap below ref (0.242 V). The same trigger finds VH = 1.158 V at slow in the burst bench, whose probe starts from an operating point at 1.1 V. The difference is the start from `uic`, and the cause is not found yet.
+Charged from empty at slow, storage reached 1.362 V without firing (`signoff sim signoff/kaypul.toml charge --corner slow --samples 0`, schematic, 2026-12-20). At the end of that run n3, and with it the tap, sat at 0.088 V where the divider gives 0.292 V, so the comparator still saw the tap below ref (0.242 V).
+
+The cause is in the bench. It runs `op` to find the packet rate and then starts the transient with `uic`. After that operating point the divider's inner nodes did not start from zero with the rest, and at the slow corner the string carries too little current to correct them. In plain ngspice on the same deck with only the trigger and storage, n7 read 0.010 V and n13 0.061 V at VST = 0.1 V, against 0.050 and 0.093 V for an even split. The divider alone, and the whole trigger on a voltage ramp, split evenly. Without the `op`, or with a `reset` between it and the transient, the trigger alone split evenly as well.
+
+The bench now resets the circuit after the operating point. With it the slow corner fires at 1.157 V after 0.635 s, and the tail gate stays at 36 uV before firing (same command, 2026-12-20).

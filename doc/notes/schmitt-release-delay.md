@@ -18,4 +18,8 @@ A fix needs a release path that does not ride on the sub-nA comparator, for exam
 
 ## Release right after the flip at slow
 
-In the burst bench at slow (`signoff sim signoff/kaypul.toml burst --corner slow --samples 0`, schematic, 2026-12-20), fire rose at 3.15 ms with storage 5.2 mV below VH and fell again at once. The tail's gate still reached 0.51 V, but the run ended 50 ns after fire fell, and the carrier never reached 200 mVpp, so osc_start and osc_hold are not met at slow. The likely cause is the fired boost. At slow it drives pb almost to ground and the mirrors out of saturation in the moment after the flip, and decide dips long enough for xreset to clear the latch.
+In the burst bench at slow (`signoff sim signoff/kaypul.toml burst --corner slow --samples 0`, schematic, 2026-12-20), fire rose at 3.15 ms with storage 5.2 mV below VH and fell again at once, so the carrier never reached 200 mVpp and osc_start and osc_hold were not met at slow.
+
+A copy of the burst bench with the trigger's inner nodes saved (plain ngspice, same date, the faster tail switch of the whole-chain note in place) showed the sequence. The latch flips on the set path while decide is still near 0.21 V. Once fire rises, the fired boost pulls pb from 1.0 V to 0.46 V within 8 ns, and decide_n climbs to 0.63 V while decide is only at 0.41 V. xreset then pulls state down to 0.66 V, and fire drops for about 4 ns before the comparator's decision catches up and the latch sets again. The bench measures that glitch as the release, and the tail gate falls back to zero and starts again 20 ns later.
+
+The reset path is now blanked after the flip. xreset reaches ground through one of two parallel NMOS devices: xwait, on while fire_n is high, so the waiting state is held exactly as before, and xarm, on once armed is high. armed is fire through a res_high_po (w = 0.35, l = 150) into a 15 x 15 um MIM, with a time constant of 55 ns (fast) to 86 ns (slow). armed reaches 0.4 V 24, 30 and 37 ns after fire at fast, typical and slow, and until then neither device conducts, so the latch can't be cleared while the comparator's bias settles. The release at VL comes hundreds of ns later and is not delayed by it.

@@ -10,4 +10,18 @@ At typical the same gate gives closure 28 ns after the flip and the carrier reac
 
 ## Fix
 
-Not made here, because kp_gate and kp_osc are owned elsewhere. The tail's bias reference must reach most of its current within a few tens of ns at slow, for example with a start-up path that drives the replica gate harder while bias is low, or a tail gate that is first pulled to VST and then handed to the reference. The whole bench shows the result at every corner, and the rows mc_fires, mc_osc_start and mc_osc_hold stay open until then.
+The limit was the tail switch. With fire high, the reference's replica node (bias) reached 0.6 V within 30 ns of fire at slow, but the tail gate trailed it by up to 0.2 V for another 150 ns. The PMOS pass device sees only VST less bias on its gate, about 0.6 V, and that is near its threshold at ss and 0 C with the body on VST. Every test below drives kp_gate, kp_osc, kp_coil and kp_storage at 1.157 V from a fire step with a 1 ns edge (plain ngspice, schematic, 2026-12-20). Closure is given from the fire step.
+
+| Attempt | Change | Closure, slow / typical / fast (ns) | Note |
+|---|---|---|---|
+| 0 | as found | 57.7 / 27.9 / 17.7 | slow tail 0.22 mA at 200 ns |
+| 1 | 0.8 to 1.8 pF from drive to the tail gate | 107 to 193 at slow | the kicked gate leaks into bias, the sense stops the start-up and the reference stays off |
+| 2 | NMOS pass in parallel (transmission gate) | 30.5 / 20.8 / 14.1 | slow tail 0.47 mA 60 ns after fire |
+| 3 | as 2, start-up devices at w = 2 | 17.6 / 12.6 / 9.2 | typical gate peaks at 0.65 V |
+| 4 | as 2, start-up devices at w = 4 | 12.2 at slow | slow tail reaches 2 mA while the reference settles |
+| 5 | as 3, lvt sense inverter at l = 0.5 (kept) | 17.6 / 12.7 / 9.2 | gate peaks 0.60 / 0.63 / 0.63 V |
+| 6 | as 5, np held at VST while waiting | 25.0 / 15.5 at slow and typical | no smaller peak, not kept |
+
+With the kept version the slow tail carries 0.48 mA 40 ns after fire and 1.0 mA at 90 ns. The gate overshoots by about 60 mV at typical and 0.15 V at fast for the first 50 ns, because the reference itself overshoots once the gate follows bias closely, so the early tail current at typical and fast is higher than before. The gate's final value in this test falls with the droop of storage, so these peaks are upper bounds of the overshoot.
+
+The whole bench has not been run at slow with this version yet.
