@@ -85,7 +85,10 @@ xpg_n pg pg_n vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2
 * RELEASE BLANKING
 * the reset path is cut for about 30 ns after fire rises, because the fired bias lifts decide_n before decide
 * has settled and at the slow corner that cleared the latch right after the flip
-xdelay fire armed vss sky130_fd_pr__res_high_po w=0.35 l=150
+* driven from its own inverter, because charge coming back from the delay held fire up after the release
+xarm_drive_p arm_drive fire_n vst vst sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xarm_drive_n arm_drive fire_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdelay arm_drive armed vss sky130_fd_pr__res_high_po w=0.35 l=150
 xarm_cap armed vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 
 * OUTPUT
@@ -114,4 +117,5 @@ cw14 set_enable vss 1f
 cw15 pg_stack vss 1f
 cw16 fire_n vss 2f
 cw17 release vss 1f
+cw18 arm_drive vss 1f
 .ends kp_schmitt

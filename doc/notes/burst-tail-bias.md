@@ -10,3 +10,7 @@ In the first cut the tail current still fell below VST = 0.85 V (0.60 mA at VL a
 ## Over the burst
 
 The burst bench averages the tail current over 10 ns windows in which the carrier is at least 200 mVpp (`signoff sim signoff/kaypul.toml burst`, schematic, 2026-12-20). Typical runs from 1.30 mA down to 0.75 mA, and fast from 1.91 mA down to 0.87 mA. Fast breaks the 1.3 mA ceiling, yet it still holds 312 ns above 200 mVpp. The reference's resistor and the lvt tail both move the current up at fast, and the corner spread has to come down before the ceiling can hold.
+
+## Tail switch
+
+The tail gate is now fed from bias through a transmission gate, and the start-up devices are twice as wide with an lvt sense inverter. The PMOS pass alone left the tail gate at slow about 60 ns behind the flip (see the note on the whole chain at slow). The faster gate lets the reference's own overshoot through to the tail for the first 50 ns, by about 60 mV on the gate at typical and 0.15 V at fast in a fire-step test, which adds to the ceiling problem above.

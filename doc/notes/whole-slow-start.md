@@ -24,4 +24,20 @@ The limit was the tail switch. With fire high, the reference's replica node (bia
 
 With the kept version the slow tail carries 0.48 mA 40 ns after fire and 1.0 mA at 90 ns. The gate overshoots by about 60 mV at typical and 0.15 V at fast for the first 50 ns, because the reference itself overshoots once the gate follows bias closely, so the early tail current at typical and fast is higher than before. The gate's final value in this test falls with the droop of storage, so these peaks are upper bounds of the overshoot.
 
-The whole bench has not been run at slow with this version yet.
+The whole bench has not been run at slow with this version. A run with an earlier cut of the Schmitt blanking was started and stopped unfinished to free the cores.
+
+## Burst bench with the faster switch
+
+The burst bench was run with the kept switch and with the one it replaced, both with the blanked Schmitt release (`signoff sim signoff/kaypul.toml burst --corner CORNER --samples 0`, schematic, 2026-12-21).
+
+| Corner | Switch | Fire to closure (ns) | t_start (ns) | t_hold (ns) | Tail, highest (mA) |
+|---|---|---|---|---|---|
+| slow | kept | 18 | 133 | 126 | 0.97 |
+| slow | replaced | 52 | none | 0 | none |
+| typical | kept | 12.4 | 17.9 | 322 | 3.11 |
+| typical | replaced | 27.4 | 79.3 | 367 | 1.32 |
+| fast | kept | 9.5 | 9.0 | 245 | 4.56 |
+| fast | replaced | 17.9 | 33.9 | 314 | 1.90 |
+
+The faster switch gives the only carrier at slow, but slow still misses osc_start and osc_hold, and the early overshoot breaks the tail ceiling further at typical and fast. The next step is a reference that does not overshoot, so that the start-up can stay strong.
+
