@@ -161,3 +161,5 @@ Review of the changed plan
      - medium
      - The charge and burst benches print the chain's current near VH over the storage load.
      - Project rows ``charge_load_ratio`` and ``burst_load_ratio``, and the crossing runs.
+
+Status after the signoff run of 2026-12-20 (schematic, drawn core extracted): the rows that cover L1, L2, L4, L5, L6, L7, R9 and R11 are met at every corner. L3's rows are met at the three corners, but under mismatch at slow the threshold spreads from 0.97 to 1.29 V, and ``mc_fires`` stays open. R10 stays open: ``tail_ceiling`` reads 3.11 mA at typical and 4.56 mA at fast, and the slow corner's hold is 126 ns. R12 is met at the three corners and missed at the ff, 70 C, 0.3 V crossing (a ratio of 1.8). Every open item stands in ``signoff/pending``.
