@@ -1,5 +1,3 @@
-# Magic script for the drawn core kp_boost (bootstrapped drivers and pre-boost multiplier)
-
 load kp_boost -force
 box 0 0 0 0
 set verticals {}
