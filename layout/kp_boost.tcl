@@ -64,10 +64,11 @@ set row {
 set rail 23.0
 rect metal1 $xmin $rail $xmax [expr {$rail+0.6}]
 set slot 0
-foreach {name1 type1 w l left1 gate1 right1 body1 name2 type2 w2 l2 left2 gate2 right2 body2} $row {
-    foreach side {-1 1} name [list $name1 $name2] left [list $left1 $left2] gate [list $gate1 $gate2] right [list $right1 $right2] body [list $body1 $body2] {
+foreach {name1 type1 w1 l1 left1 gate1 right1 body1 name2 type2 w2 l2 left2 gate2 right2 body2} $row {
+    foreach side {-1 1} name [list $name1 $name2] type [list $type1 $type2] w [list $w1 $w2] l [list $l1 $l2] \
+            left [list $left1 $left2] gate [list $gate1 $gate2] right [list $right1 $right2] body [list $body1 $body2] {
         set x [expr {$side*(4.0 + 8.0*$slot)}]
-        if {$type1 eq "nfet"} {
+        if {$type eq "nfet"} {
             set halfw [expr {$l < 0.3 ? 1.0 : 1.175}]
             set yc [expr {$w/2.0 + 0.84}]
             set strip [expr {$yc - $w/2.0 + 0.155}]
@@ -80,7 +81,7 @@ foreach {name1 type1 w l left1 gate1 right1 body1 name2 type2 w2 l2 left2 gate2 
         }
         # the mirror image swaps the source and drain sides
         if {$side > 0} { lassign [list $right $left] left right }
-        place $name sky130_fd_pr__${type1}_01v8_lvt $x $yc 0 w $w l $l nf 1 guard 1 topc 0 botc 1 viagt 100
+        place $name sky130_fd_pr__${type}_01v8_lvt $x $yc 0 w $w l $l nf 1 guard 1 topc 0 botc 1 viagt 100
         set sd [expr {$l/2.0 + 0.145}]
 
         # gate, through an extended pad
@@ -99,7 +100,7 @@ foreach {name1 type1 w l left1 gate1 right1 body1 name2 type2 w2 l2 left2 gate2 
         }
 
         # body: the nfet rings join the ground rail, each pfet well drops to its own net
-        if {$type1 eq "nfet"} {
+        if {$type eq "nfet"} {
             rect metal1 [expr {$x-0.2}] $ring [expr {$x+0.2}] $rail
         } else {
             set xb [expr {$x + 1.15}]
