@@ -37,6 +37,8 @@ apace window pace pacer
 + duty_cycle=0.5 rise_time=16e-12 fall_time=16e-12)
 rpace pace 0 1meg
 .option xtrtol=7
+* KLU gives the default solver's figures in about four fifths of the time
+.options klu
 * 1 us on the tone's RC keeps trapezoidal integration from ringing on it at long steps
 btone tone 0 v = sin(2*pi*ftone*time)/(1+exp(-(v(latched)-0.75)/0.02))/(1+exp(-(v(elapsed)-0.004)/0.0005))
 + *max(1/(1+exp((v(elapsed)-0.5)/0.002)),1/(1+exp(-(v(swing)-0.04)/0.004)))
@@ -101,11 +103,11 @@ if hi > 1.39
 end
 let vh = hi
 echo "vh_search = $&vh"
-let vpre = vh-0.005
+let vpre = vh-0.002
 set vpre = "$&vpre"
 
 * PUMPING RECORD
-* Every node from 5 mV below the threshold, with steps of at most 100 ns, because 1 us trapezoidal
+* Every node from 2 mV below the threshold, with steps of at most 100 ns, because 1 us trapezoidal
 * steps ring on the stack nodes of the phase logic. The record stops at the flip or after 15000
 * points (about 25 timer cycles at typical), which keeps it near 100 MB at slow.
 destroy all
@@ -130,7 +132,8 @@ end
 
 * BURST RECORD
 * The same start again to the flip and through the burst, saving the nets of the burst blocks and
-* the core. These nets showed no ringing at 1 us steps, so the pumping stretch keeps the longer steps.
+* the core. The pumping stretch keeps the 100 ns steps of the record above, because at 1 us steps
+* the latch was thrown half over just under its threshold and drained storage with fire low.
 * The list must follow the nets of kp_schmitt and kp_gate, which vstress --cover checks.
 destroy all
 delete all
@@ -150,7 +153,7 @@ save x1.xcore.n1 x1.xcore.n2 x1.xcore.n3 x1.xcore.n4
 stop when v(elapsed) > 1.2
 stop when v(sink) > 0.5
 stop after 300000
-tran 10n 50m 0 1u
+tran 10n 50m 0 100n
 let preset = v(vst)*0+$vpre
 write burst.raw
 
