@@ -14,7 +14,7 @@ The burst record now keeps 100 ns steps up to the flip, as the pumping record do
 
 | Run (2026-12-21, schematic, extracted kp_boost) | fired | closure | t_start | t_hold | steps per period | CPU |
 |---|---|---|---|---|---|---|
-| typical, 0.5 V input | 1 | 116.9 us, storage 1.1665 V | 15.9 ns | 323 ns | 45.4 | 7.5 min |
+| typical, 0.5 V input | 1 | 117.0 us, storage 1.1666 V | 15.9 ns | 323 ns | 45.3 | 5.6 min |
 | slow, 0.3 V input | 1 | 3.85 ms, storage 1.1553 V | 128 ns | 128 ns | 48.4 | 6.6 min |
 
 Both were run as `signoff sim signoff/kaypul.toml whole --corner CORNER --samples 0 --at vdd=V` on a loaded machine. A try with 1 us steps and a pacer laying breakpoints every 100 ns only within 1.5 mV of the threshold cost more than 10 CPU minutes at slow, because the step control restarts small after each breakpoint, and was dropped.
