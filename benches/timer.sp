@@ -22,10 +22,10 @@ adac [cnt3d cnt7d] [cnt3 cnt7] dacdiv
 .model dacdiv dac_bridge(out_low=0 out_high=1)
 
 * LOADS
-* 20 pF of flying capacitors and 2 pF of their bottom plates on each phase
-xfly1 p1 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=27.5 m=12 mult=12
+* 30 pF of flying capacitors and 2 pF of their bottom plates on each phase
+xfly1 p1 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=27.5 m=18 mult=18
 xplate1 p1 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=16.43 m=2 mult=2
-xfly2 p2 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=27.5 m=12 mult=12
+xfly2 p2 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=27.5 m=18 mult=18
 xplate2 p2 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=16.43 m=2 mult=2
 * 0.5 pF standing for the bootstrapped driver inputs
 xdriver1 q1 0 sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
@@ -147,7 +147,7 @@ if t6 > 0
   meas tran iavg avg i(vsrc) from=$&t3 to=$&t6
   meas tran vavg avg v(vin) from=$&t3 to=$&t6
   let i_in_na = -1e9 * iavg
-  let i_logic_na = i_in_na - 1e9 * 2 * 22e-12 * vavg / period
+  let i_logic_na = i_in_na - 1e9 * 2 * 32e-12 * vavg / period
   echo "i_in_na = $&i_in_na"
   echo "i_logic_na = $&i_logic_na"
 end

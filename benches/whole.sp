@@ -122,10 +122,11 @@ tran 10n 50m 0 100n
 write pump.raw
 
 * INPUT DIP
+* from 70 us, ten time constants of the cell's 10 kOhm into the decap, so the ramp's tail is not read as a dip
 let t_last = time[length(time)-1]
-if t_last > 20u
-  meas tran vin_avg avg v(vin) from=10u to=t_last
-  meas tran vin_min min v(vin) from=10u to=t_last
+if t_last > 100u
+  meas tran vin_avg avg v(vin) from=70u to=t_last
+  meas tran vin_min min v(vin) from=70u to=t_last
   let vin_dip_pct = 100*(vin_avg-vin_min)/vin_avg
   echo "vin_dip_pct = $&vin_dip_pct"
 end

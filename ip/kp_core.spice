@@ -1,14 +1,16 @@
 .subckt kp_core vin p1 p2 a1 a2 vst vss
 * FLYING CAPACITORS
-* 10 pF each, half on each MIM layer
-xc1a n1 p1 sky130_fd_pr__cap_mim_m3_1 w=30 l=27.5 m=3 mult=3
-xc1b n1 p1 sky130_fd_pr__cap_mim_m3_2 w=30 l=27.5 m=3 mult=3
-xc2a n2 p2 sky130_fd_pr__cap_mim_m3_1 w=30 l=27.5 m=3 mult=3
-xc2b n2 p2 sky130_fd_pr__cap_mim_m3_2 w=30 l=27.5 m=3 mult=3
-xc3a n3 p1 sky130_fd_pr__cap_mim_m3_1 w=30 l=27.5 m=3 mult=3
-xc3b n3 p1 sky130_fd_pr__cap_mim_m3_2 w=30 l=27.5 m=3 mult=3
-xc4a n4 p2 sky130_fd_pr__cap_mim_m3_1 w=30 l=27.5 m=3 mult=3
-xc4b n4 p2 sky130_fd_pr__cap_mim_m3_2 w=30 l=27.5 m=3 mult=3
+* 15 pF each, half on each MIM layer
+* At ff, 70 C and 0.3 V input the reach is only about 1.43 V, so the current into storage near VH
+* rests on f C alone.
+xc1a n1 p1 sky130_fd_pr__cap_mim_m3_1 w=30 l=31 m=4 mult=4
+xc1b n1 p1 sky130_fd_pr__cap_mim_m3_2 w=30 l=31 m=4 mult=4
+xc2a n2 p2 sky130_fd_pr__cap_mim_m3_1 w=30 l=31 m=4 mult=4
+xc2b n2 p2 sky130_fd_pr__cap_mim_m3_2 w=30 l=31 m=4 mult=4
+xc3a n3 p1 sky130_fd_pr__cap_mim_m3_1 w=30 l=31 m=4 mult=4
+xc3b n3 p1 sky130_fd_pr__cap_mim_m3_2 w=30 l=31 m=4 mult=4
+xc4a n4 p2 sky130_fd_pr__cap_mim_m3_1 w=30 l=31 m=4 mult=4
+xc4b n4 p2 sky130_fd_pr__cap_mim_m3_2 w=30 l=31 m=4 mult=4
 
 * SWITCHES
 * each sits in its own p-well, body on its input node, inside one deep n-well tied to vst
@@ -44,8 +46,8 @@ cj4 n4 vst 21f $ p-well of S4
 cj5 vss vst 128f $ deep n-well to substrate
 
 * PARASITIC ESTIMATES
-c1 p1 vss 150f $ MIM bottom plates of C1 and C3 over substrate
-c2 p2 vss 150f $ MIM bottom plates of C2 and C4 over substrate
+c1 p1 vss 225f $ MIM bottom plates of C1 and C3 over substrate
+c2 p2 vss 225f $ MIM bottom plates of C2 and C4 over substrate
 c3 n1 vss 5f $ wire estimate
 c4 n2 vss 5f $ wire estimate
 c5 n3 vss 5f $ wire estimate

@@ -125,16 +125,16 @@ xsense_p2_shortn p2_short p2 vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29
 * P1 DRIVER
 xpre_p1p p1_gate p1_drive vin vin sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ under 0.5 us edges on the final gates at typical
 xpre_p1n p1_gate p1_drive vss vss sky130_fd_pr__nfet_05v0_nvt w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xfinal_p1_p p1 p1_gate vin vin sky130_fd_pr__pfet_01v8_lvt w=110 l=0.45 ad=31.9 as=31.9 pd=220.58 ps=220.58 $ 11 uA and 3.5 nA off at typical, wide bin has the best on/off ratio
+xfinal_p1_p p1 p1_gate vin vin sky130_fd_pr__pfet_01v8_lvt w=55 l=0.45 ad=15.95 as=15.95 pd=110.58 ps=110.58 $ no wider than slow edges need, because at ff and 70 C its 0.24 uA of off leakage sags the input
 xfinal_p1_n p1 p1_gate vss vss sky130_fd_pr__nfet_05v0_nvt w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 7.9 uA at typical, 1100 on/off
-xfinal_p1_fast p1 p1_gate vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ adds 0.5 uA at typical and most of the fall current at fast
+xfinal_p1_fast p1 p1_gate vss vss sky130_fd_pr__nfet_01v8_lvt w=60 l=0.5 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ adds 0.75 uA at typical and most of the fall current at fast
 
 * P2 DRIVER
 xpre_p2p p2_gate p2_drive vin vin sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xpre_p2n p2_gate p2_drive vss vss sky130_fd_pr__nfet_05v0_nvt w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xfinal_p2_p p2 p2_gate vin vin sky130_fd_pr__pfet_01v8_lvt w=110 l=0.45 ad=31.9 as=31.9 pd=220.58 ps=220.58
+xfinal_p2_p p2 p2_gate vin vin sky130_fd_pr__pfet_01v8_lvt w=55 l=0.45 ad=15.95 as=15.95 pd=110.58 ps=110.58
 xfinal_p2_n p2 p2_gate vss vss sky130_fd_pr__nfet_05v0_nvt w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xfinal_p2_fast p2 p2_gate vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xfinal_p2_fast p2 p2_gate vss vss sky130_fd_pr__nfet_01v8_lvt w=60 l=0.5 ad=17.4 as=17.4 pd=120.58 ps=120.58
 
 * Q1 BUFFER
 xpre_q1p q1_bar q1_drive vin vin sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -71,8 +71,8 @@ The attempts below ran in scratch decks at ff, 70 C and 0.30 V with the pump ben
 
 ## Still open
 
-- At the fast corner and 0.30 V the chain delivers 34 nA into 1.25 V, against a storage load of up to 30 nA there, so the ratio of three is not met at that crossing. The input sags to 0.285 V, so the reach (five times the input) is only about 1.43 V, and a higher pre-boost pulse (0.66 V now, attempts 14 to 16) gains little. The ratio needs a storage load under about 11 nA at that crossing.
+- At the fast corner and 0.30 V the chain delivered 34 nA into 1.25 V, against a storage load of up to 30 nA there, so the ratio of three was not met at that crossing. The input sags to 0.285 V, so the reach (five times the input) is only about 1.43 V, and a higher pre-boost pulse (0.66 V now, attempts 14 to 16) gains little. Narrower phase drivers and 15 pF flying capacitors have since raised it to 49.8 nA (`core-hot-low-input.md`).
 - The pre-boost pulse at 0.30 V slow is 0.84 V against the 0.9 V budget. In a scratch deck with the extracted core, stack capacitors of 17 um and lift capacitors of 19 um squares (from 14 and 15.7) raised the lowest pulse peak at slow from 0.86 V to 0.94 V and left the storage gain unchanged. That needs a change in the capacitor rows of the layout, which was not made.
 - At the fast corner with a low input the p edges take 32 % of the half period (timer bench edge_pct), against 7 % at 0.50 V.
-- At typical and 0.50 V the input dips 5.7 % at the clock edges, against 5 % at the corners themselves.
+- At typical and 0.50 V the input dips 5.7 % at the clock edges, against 5 % at the corners themselves (6.1 % with the larger flying capacitors and decap, see `decap-input-dip.md`).
 - At typical and 0.25 V the chain's reach (five times the input, less its losses) stays under 1.25 V, so i_vh_na is negative there.

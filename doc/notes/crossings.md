@@ -31,7 +31,19 @@ Every timer row holds at every crossing.
 | ff_passives_high | 0.5 V | 1.042 | 3.44 | 1.19 | 428 |
 | ff_passives_high | 0.3 V | 0.9999 | 0.97 | 0.71 | 40 |
 
-The pump gains at every crossing. At ff and 0.3 V input storage ends 0.3 mV and 0.1 mV under 1.0 V after 20 periods, because it first gives up 2.7 mV while the core's nodes charge from zero and the input sags to 0.285 V. The drawn core's row vst_reach is judged at the fast corner's 0.5 V, where it is met, so this miss stands in `signoff/pending`.
+The pump gains at every crossing. At ff and 0.3 V input storage ended 0.3 mV and 0.1 mV under 1.0 V after 20 periods, because it first gave up 2.7 mV while the core's nodes charged from zero and the input sagged to 0.285 V.
+
+The phase drivers' final PMOS leaked about 0.5 uA each at ff and 70 C and took that sag from the input, and the reach there is so close to VH that the current rests on the flying capacitors alone (`core-hot-low-input.md`). With the drivers halved and the flying capacitors at 15 pF, the same runs on 2026-12-21 gave:
+
+| Crossing | Input | vst_end (V) | dv_cycle_mv | current into 1.25 V (nA) | input dip |
+|---|---|---|---|---|---|
+| ss_cold_0v5 | 0.5 V | 1.085 | 5.82 | 5.9 | 4.0 % |
+| ff_hot_0v3 | 0.3 V | 1.0040 | 1.43 | 49.8 | 1.2 % |
+| ss_passives_low | 0.3 V | 1.012 | 1.79 | 0.82 | 0.5 % |
+| ff_passives_high | 0.5 V | 1.064 | 4.90 | 630 | 3.9 % |
+| ff_passives_high | 0.3 V | 1.0050 | 1.48 | 67.7 | 1.5 % |
+
+vst_reach now holds at every crossing.
 
 ## Charge and burst
 
