@@ -149,6 +149,8 @@ save x1.xschmitt.n6 x1.xschmitt.n7 x1.xschmitt.n8 x1.xschmitt.n9 x1.xschmitt.n10
 save x1.xschmitt.n12 x1.xschmitt.n13 x1.xschmitt.pb x1.xschmitt.pg x1.xschmitt.pg_n x1.xschmitt.pg_stack
 save x1.xschmitt.r1 x1.xschmitt.r2 x1.xschmitt.set_enable x1.xschmitt.state x1.xschmitt.state_n
 save x1.xschmitt.tap x1.xschmitt.release x1.xschmitt.armed x1.xschmitt.arm_drive
+save x1.xschmitt.high_ref x1.xschmitt.high_common x1.xschmitt.high_d1 x1.xschmitt.high_d2
+save x1.xschmitt.high_decide x1.xschmitt.high_decide_n x1.xschmitt.hold
 save x1.xcore.g0 x1.xcore.g1 x1.xcore.g2 x1.xcore.g3 x1.xcore.g4
 save x1.xcore.n1 x1.xcore.n2 x1.xcore.n3 x1.xcore.n4
 stop when v(elapsed) > 1.2

@@ -12,31 +12,34 @@ xhold ref vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=2 mult=2
 
 * DIVIDER
 * fourteen identical diodes, each in its own p-well: VH is 14/3 of ref and VL 14/5
-* w = 16 at l = 0.25 keeps the string near 30 pA at the slow corner, far above the simulator's 1 pA/V gmin
-xdiv1 n1 n1 vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.25 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xdiv2 n2 n2 n1 n1 sky130_fd_pr__nfet_01v8_lvt w=16 l=0.25 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xdiv3 n3 n3 n2 n2 sky130_fd_pr__nfet_01v8_lvt w=16 l=0.25 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xdiv4 n4 n4 n3 n3 sky130_fd_pr__nfet_01v8_lvt w=16 l=0.25 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xdiv5 n5 n5 n4 n4 sky130_fd_pr__nfet_01v8_lvt w=16 l=0.25 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xdiv6 n6 n6 n5 n5 sky130_fd_pr__nfet_01v8_lvt w=16 l=0.25 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xdiv7 n7 n7 n6 n6 sky130_fd_pr__nfet_01v8_lvt w=16 l=0.25 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xdiv8 n8 n8 n7 n7 sky130_fd_pr__nfet_01v8_lvt w=16 l=0.25 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xdiv9 n9 n9 n8 n8 sky130_fd_pr__nfet_01v8_lvt w=16 l=0.25 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xdiv10 n10 n10 n9 n9 sky130_fd_pr__nfet_01v8_lvt w=16 l=0.25 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xdiv11 n11 n11 n10 n10 sky130_fd_pr__nfet_01v8_lvt w=16 l=0.25 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xdiv12 n12 n12 n11 n11 sky130_fd_pr__nfet_01v8_lvt w=16 l=0.25 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xdiv13 n13 n13 n12 n12 sky130_fd_pr__nfet_01v8_lvt w=16 l=0.25 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xdiv14 vst vst n13 n13 sky130_fd_pr__nfet_01v8_lvt w=16 l=0.25 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* W/L = 64 keeps the string near 30 pA at the slow corner, far above the simulator's 1 pA/V gmin, and the
+* area (36 um2 a diode) holds the string's share of the VH spread under mismatch to about 7 mV
+xdiv1 n1 n1 vss vss sky130_fd_pr__nfet_01v8_lvt w=48 l=0.75 ad=13.92 as=13.92 pd=96.58 ps=96.58
+xdiv2 n2 n2 n1 n1 sky130_fd_pr__nfet_01v8_lvt w=48 l=0.75 ad=13.92 as=13.92 pd=96.58 ps=96.58
+xdiv3 n3 n3 n2 n2 sky130_fd_pr__nfet_01v8_lvt w=48 l=0.75 ad=13.92 as=13.92 pd=96.58 ps=96.58
+xdiv4 n4 n4 n3 n3 sky130_fd_pr__nfet_01v8_lvt w=48 l=0.75 ad=13.92 as=13.92 pd=96.58 ps=96.58
+xdiv5 n5 n5 n4 n4 sky130_fd_pr__nfet_01v8_lvt w=48 l=0.75 ad=13.92 as=13.92 pd=96.58 ps=96.58
+xdiv6 n6 n6 n5 n5 sky130_fd_pr__nfet_01v8_lvt w=48 l=0.75 ad=13.92 as=13.92 pd=96.58 ps=96.58
+xdiv7 n7 n7 n6 n6 sky130_fd_pr__nfet_01v8_lvt w=48 l=0.75 ad=13.92 as=13.92 pd=96.58 ps=96.58
+xdiv8 n8 n8 n7 n7 sky130_fd_pr__nfet_01v8_lvt w=48 l=0.75 ad=13.92 as=13.92 pd=96.58 ps=96.58
+xdiv9 n9 n9 n8 n8 sky130_fd_pr__nfet_01v8_lvt w=48 l=0.75 ad=13.92 as=13.92 pd=96.58 ps=96.58
+xdiv10 n10 n10 n9 n9 sky130_fd_pr__nfet_01v8_lvt w=48 l=0.75 ad=13.92 as=13.92 pd=96.58 ps=96.58
+xdiv11 n11 n11 n10 n10 sky130_fd_pr__nfet_01v8_lvt w=48 l=0.75 ad=13.92 as=13.92 pd=96.58 ps=96.58
+xdiv12 n12 n12 n11 n11 sky130_fd_pr__nfet_01v8_lvt w=48 l=0.75 ad=13.92 as=13.92 pd=96.58 ps=96.58
+xdiv13 n13 n13 n12 n12 sky130_fd_pr__nfet_01v8_lvt w=48 l=0.75 ad=13.92 as=13.92 pd=96.58 ps=96.58
+xdiv14 vst vst n13 n13 sky130_fd_pr__nfet_01v8_lvt w=48 l=0.75 ad=13.92 as=13.92 pd=96.58 ps=96.58
 * capacitive splits in the same ratios carry both taps through the burst droop, which the diodes can't follow
 xtop3 vst n3 sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=3 mult=3
 xbot3 n3 vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=11 mult=11
 xtop5 vst n5 sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=5 mult=5
 xbot5 n5 vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=9 mult=9
 
-* TAP SELECT
-* n3 while waiting, n5 once fired, both keyed from state so that a preset of state alone sets the tap;
-* both switches sit in a p-well on the tap, so no junction loads the string
-xsel3 n3 fire_n tap tap sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* RELEASE TAP
+* n5 through two switches, one keyed from fire_n while waiting and one from state once fired, so the release
+* comparator already says "keep" when fire rises. The state-keyed gate falls with storage through the burst
+* and its coupling pulls the tap along. Without it the release came 15 to 60 mV later.
+* Both switches sit in a p-well on the tap, so no junction loads the string
+xsel5_wait n5 fire_n tap tap sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsel5 n5 state tap tap sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * BIAS
@@ -44,10 +47,28 @@ xsel5 n5 state tap tap sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd
 xleak pb vss vss vss sky130_fd_pr__nfet_05v0_nvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xbias pb pb vst vst sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * microamperes into the same diode while fire is high, for a quick release at VL; keyed from fire, which rises
-* only after the tap has moved to n5, because a stronger bias any earlier lifts decide_n and state_n against the flip
+* only after the latch has flipped, because a stronger bias any earlier lifts state_n against the flip
 xfired pb fire vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* COMPARATOR
+* THRESHOLD COMPARATOR
+* n3 against ref sets VH, and an input offset appears 14/3 times larger there, so the pair and the loads are
+* large. The gain device stays small, because on high_d2 a large one made the flip lag the chain's rise by
+* 10 mV at slow. Two bias units in the tail hold the fast corner's VH within 20 mV of typical.
+* The pair's gate charge would drag ref down with storage through the burst and delay the release, so the
+* pair is cut from ref while fire is high; the switch sits in a p-well on ref, so no junction loads it
+xhigh_ref high_ref fire_n ref ref sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xhigh_tail high_common pb vst vst sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2 mult=2
+xhigh_inref high_d1 high_ref high_common high_common sky130_fd_pr__pfet_01v8_lvt w=16 l=5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xhigh_intap high_d2 n3 high_common high_common sky130_fd_pr__pfet_01v8_lvt w=16 l=5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xhigh_load1 high_d1 high_d1 vss vss sky130_fd_pr__nfet_01v8_lvt w=4.5 l=4.5 ad=1.305 as=1.305 pd=9.58 ps=9.58
+xhigh_load2 high_d2 high_d1 vss vss sky130_fd_pr__nfet_01v8_lvt w=4.5 l=4.5 ad=1.305 as=1.305 pd=9.58 ps=9.58
+xhigh_gain high_decide high_d2 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xhigh_gain_p high_decide pb vst vst sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xhigh_decide_p high_decide_n pb vst vst sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xhigh_decide_n high_decide_n high_decide vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* RELEASE COMPARATOR
+* the tap against ref ends the burst; small devices keep it quick at the fired bias
 xtail common pb vst vst sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2 mult=2
 xinref d1 ref common vst sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xintap d2 tap common vst sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -55,20 +76,22 @@ xload1 d1 d1 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.5 ad=0.145 as=0.145 p
 xload2 d2 d1 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xgain decide d2 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xgain_p decide pb vst vst sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-
-* LATCH
-* decide_n and state_n have bias copies for pull-ups, so each sits at a rail while waiting and moves only once
-* decide has swung past a full NMOS threshold; state is a full inverter of state_n whose keeper closes the loop
-* through xkeep_n, so the flip completes in nanoseconds once state_n reaches its trip point
 xdecide_p decide_n pb vst vst sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdecide_n decide_n decide vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* LATCH
+* the decision nodes and state_n have bias copies for pull-ups, so each sits at a rail while waiting and moves
+* only once its input has swung past a full NMOS threshold; state is a full inverter of state_n whose keeper
+* closes the loop through xkeep_n, so the flip completes in nanoseconds once state_n reaches its trip point.
+* The threshold comparator sets the latch and holds it low while waiting, and the release comparator clears it
 xstate_n_p state_n pb vst vst sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xset state_n decide set_enable vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xset state_n high_decide set_enable vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xset_enable set_enable pg vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xkeep_n state_n state vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xstate_p state state_n vst vst sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xhold_low state high_decide_n hold vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xwait hold fire_n vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xreset state decide_n release vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xwait release fire_n vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xarm release armed vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xkeep state state_n vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xclear state pg_n vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -118,4 +141,11 @@ cw15 pg_stack vss 1f
 cw16 fire_n vss 2f
 cw17 release vss 1f
 cw18 arm_drive vss 1f
+cw19 high_common vss 2f
+cw20 high_d1 vss 2f
+cw21 high_d2 vss 2f
+cw22 high_decide vss 2f
+cw23 high_decide_n vss 2f
+cw24 hold vss 1f
+cw25 high_ref vss 2f
 .ends kp_schmitt

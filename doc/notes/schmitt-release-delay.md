@@ -24,6 +24,8 @@ A copy of the burst bench with the trigger's inner nodes saved (plain ngspice, s
 
 The reset path is now blanked after the flip. xreset reaches ground through one of two parallel NMOS devices: xwait, on while fire_n is high, so the waiting state is held exactly as before, and xarm, on once armed is high. armed is a copy of fire from its own small inverter on fire_n, through a res_high_po (w = 0.35, l = 150) into a 15 x 15 um MIM, with a time constant of 55 ns (fast) to 86 ns (slow). armed reaches 0.4 V 24, 30 and 37 ns after fire at fast, typical and slow, and until then neither device conducts, so the latch can't be cleared while the comparator's bias settles. The release at VL comes hundreds of ns later and is not delayed by it.
 
+Since the split into a threshold comparator and a release comparator (`schmitt-mismatch.md`), xwait sits under its own device xhold_low, whose gate is the threshold comparator's high_decide_n, and only xarm is under xreset.
+
 The first cut took the delay straight from fire. In a forced test of the trigger alone (storage held at 1.2 V for 300 ns, then ramped down at 1 mV/ns, plain ngspice, 2026-12-20), its state fell at the release but fire did not fall below 0.3 V by 0.5 V at typical, because the delay's capacitor fed charge back into fire against the weak pull-down at low VST. Burst runs with that cut ran on with fire high and were stopped after 30 minutes at typical. With the separate inverter the same test releases at 0.646 V at typical and 0.639 V at fast, as the trigger without blanking did (0.647 and 0.639 V). At slow neither version released by 0.5 V in this test.
 
 In the burst bench with the blanked release and the faster tail switch (`signoff sim signoff/kaypul.toml burst --corner CORNER --samples 0`, schematic, 2026-12-21), fire now stays high through the burst at slow and falls with storage at 0.664 V, 0.9 us after it rose. Typical falls at 0.664 V and fast at 0.636 V. The oscillation rows at slow are still open, for the reasons in the note on the whole chain at slow.
