@@ -18,8 +18,9 @@ xstore vst 0 kp_storage
 vprobe probe 0 pwl(0 {1.1*probe} 300m {1.25*probe})
 xprobe probe probe_fire probe_ref 0 kp_schmitt
 cprobe probe_fire 0 10f
-* storage is held below the power-good level through 1 Ohm for the sweeps, and let go for the run
-vforce force 0 0.5
+* storage is held at 0 V through 1 Ohm for the sweeps, and let go for the run. Held at 0.5 V, the burst
+* blocks' half-on lvt devices at fast kept the steps of the 300 ms climb short for many minutes
+vforce force 0 0
 rforce force vst {rforce}
 
 * BLOCKS
@@ -65,14 +66,20 @@ bclock 0 elapsed i = 1u/(1+exp(-(v(seen)-0.1)/0.002))/(1+exp((v(fire)-0.3)/0.02)
 cclock elapsed 0 1p
 rclock elapsed 0 1e12
 
-.ic v(vst)={vinit} v(xschmitt.state)=0 v(xprobe.state)=0 v(seen)=0 v(elapsed)=0
+* fire and the reference's nodes start at zero too, because the operating point with storage just under VH fell
+* back to a transient one at fast without them
+.ic v(vst)={vinit} v(xschmitt.state)=0 v(xprobe.state)=0 v(seen)=0 v(elapsed)=0 v(fire)=0
++ v(xgate.gate)=0 v(xgate.bias)=0 v(xgate.supply)=0 v(xgate.np)=0 v(xgate.nb)=0
 
 .control
 set num_threads=1
 set filetype=binary
 
 * STATIC THRESHOLDS
+* the climb stops once the probe has fired, because its latch then rang at every step at fast and held the
+* steps near 8 ns for the rest of the 300 ms
 save v(probe) v(probe_fire)
+stop when v(probe_fire) > 0.7
 tran 100u 300m 0 500u
 meas tran vh find v(probe) when v(probe_fire)=0.6 rise=1
 if vh < 0.5
@@ -84,6 +91,7 @@ let vpre = vh-0.002
 set vh = "$&vh"
 set vpre = "$&vpre"
 destroy all
+delete all
 
 * CHARGING RATE
 save i(vleak_sense) v(leak_drain)

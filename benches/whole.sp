@@ -142,7 +142,7 @@ reset
 option xtrtol=1
 save vin vst fire outp outn x1.ref x1.tail x1.p1 x1.p2 x1.a1 x1.a2 elapsed sink
 save x1.xgate.bias x1.xgate.deg x1.xgate.drive x1.xgate.drive_n x1.xgate.fire_n x1.xgate.gate
-save x1.xgate.kick x1.xgate.nb x1.xgate.np x1.xgate.sense x1.xgate.supply
+save x1.xgate.kick x1.xgate.nb x1.xgate.np x1.xgate.sense x1.xgate.supply x1.xgate.foot
 save x1.xschmitt.common x1.xschmitt.d1 x1.xschmitt.d2 x1.xschmitt.decide x1.xschmitt.decide_n
 save x1.xschmitt.fire_n x1.xschmitt.n1 x1.xschmitt.n2 x1.xschmitt.n3 x1.xschmitt.n4 x1.xschmitt.n5
 save x1.xschmitt.n6 x1.xschmitt.n7 x1.xschmitt.n8 x1.xschmitt.n9 x1.xschmitt.n10 x1.xschmitt.n11

@@ -1,13 +1,14 @@
 .subckt kp_osc outp outn tail vss
 
 * PAIR
-* 200 um each: 10 mS at 0.5 mA in moderate inversion, 1.5 times the 6.5 mS start-up need
-xpairp outp outn tail vss sky130_fd_pr__nfet_01v8_lvt w=50 l=0.15 ad=14.5 as=14.5 pd=100.6 ps=100.6 m=4 mult=4
-xpairn outn outp tail vss sky130_fd_pr__nfet_01v8_lvt w=50 l=0.15 ad=14.5 as=14.5 pd=100.6 ps=100.6 m=4 mult=4
+* 300 um each keeps the pair near weak inversion at ss and 0 C, where 200 um each reached only 230 mVpp at 0.8 mA
+xpairp outp outn tail vss sky130_fd_pr__nfet_01v8_lvt w=50 l=0.15 ad=14.5 as=14.5 pd=100.6 ps=100.6 m=6 mult=6
+xpairn outn outp tail vss sky130_fd_pr__nfet_01v8_lvt w=50 l=0.15 ad=14.5 as=14.5 pd=100.6 ps=100.6 m=6 mult=6
 
 * TANK
-xtankp outp vss sky130_fd_pr__cap_mim_m3_1 w=30 l=20.7 m=3 mult=3
-xtankn outn vss sky130_fd_pr__cap_mim_m3_1 w=30 l=20.7 m=3 mult=3
+* trimmed to 19.5 um for the pair's added capacitance, which keeps the carrier near 2.44 GHz at typical
+xtankp outp vss sky130_fd_pr__cap_mim_m3_1 w=30 l=19.5 m=3 mult=3
+xtankn outn vss sky130_fd_pr__cap_mim_m3_1 w=30 l=19.5 m=3 mult=3
 
 * WIRE ESTIMATE
 cwp outp vss 5f

@@ -41,3 +41,9 @@ The burst bench was run with the kept switch and with the one it replaced, both 
 
 The faster switch gives the only carrier at slow, but slow still misses osc_start and osc_hold, and the early overshoot breaks the tail ceiling further at typical and fast. The next step is a reference that does not overshoot, so that the start-up can stay strong.
 
+## Replica bias without the pass gate
+
+The tail switch and the reference were reworked (see the note on the tail bias). The tail gate now hangs on the replica through about 2 kOhm, the reference settles within about 30 ns, and the pair is 300 um a side. In the fire-step test the slow tail averages 0.71 mA from 20 to 30 ns after fire and 0.88 mA from 90 ns on, and the carrier passes 200 mVpp in the window 90 to 100 ns after fire.
+
+On the burst bench at slow (`signoff sim signoff/kaypul.toml burst --corner slow --samples 0`, schematic, 2026-12-21) the first cut of this version, with an n-diffusion resistor and a 400 um pair, gave t_start 76.3 ns and t_hold 397 ns. The kept version gives t_start 77.4 ns and t_hold 390 ns, with fire to closure 15 ns. The whole bench has not been run at slow with it.
+
