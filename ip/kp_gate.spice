@@ -23,10 +23,10 @@ xmir_b nb np supply supply sky130_fd_pr__pfet_01v8_lvt w=24 l=1 ad=6.96 as=6.96 
 xmir_out bias np supply supply sky130_fd_pr__pfet_01v8_lvt w=48 l=1 ad=13.92 as=13.92 pd=96.58 ps=96.58 m=4 mult=4
 
 * REPLICA
-* The replica is l = 0.18 against the tail's l = 0.35. The short device gains on the long one from ss and 0 C
-* to ff and 70 C, which cancels most of the reference's rise over the corners, so keep the two lengths together.
+* The replica is l = 0.17 against the tail's l = 0.35. The short device gains on the long one from ss and 0 C
+* to ff and 70 C, which cancels the reference's rise over the corners, so keep the two lengths together.
 * The cascode runs near the pair's current density with its gate on VST, so the replica sees the tail's drain voltage.
-xreplica foot bias vss vss sky130_fd_pr__nfet_01v8_lvt w=48 l=0.18 ad=13.92 as=13.92 pd=96.58 ps=96.58
+xreplica foot bias vss vss sky130_fd_pr__nfet_01v8_lvt w=48 l=0.17 ad=13.92 as=13.92 pd=96.58 ps=96.58
 xcascode bias vst foot vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58
 * holds the reference in its zero state while waiting
 xreset nb fire_n vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -47,7 +47,8 @@ xpass_n gate drive_n vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0
 * native leakage holds the gate down below VST = 0.2 V, where at the fast corner every lvt device here is half on
 * and the gate would follow storage; it takes about 0.1 uA from the replica while fire is high
 xgate_leak gate vss vss vss sky130_fd_pr__nfet_05v0_nvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsource tail gate vss vss sky130_fd_pr__nfet_01v8_lvt w=50 l=0.35 ad=14.5 as=14.5 pd=100.6 ps=100.6 m=12 mult=12
+* 13 units, because with 12 the weakest mismatch samples at slow started late (135 ns)
+xsource tail gate vss vss sky130_fd_pr__nfet_01v8_lvt w=50 l=0.35 ad=14.5 as=14.5 pd=100.6 ps=100.6 m=13 mult=13
 
 * WIRE ESTIMATE
 cw1 fire_n vss 2f

@@ -64,3 +64,16 @@ Every test below drives kp_gate, kp_osc, kp_coil and kp_storage from VST = 1.16 
 At ff and 70 C with VST = 1.14 V and fire low (plain ngspice, 2026-12-21), kp_gate draws 46 nA and the tail device 11 nA, against 45 and 10 nA for the version before this one. Nearly all of kp_gate's share is the lvt header (w = 100, l = 1), whose leakage flows through the output mirror into bias and out through the gate pull-down. Two headers in series leave 17 nA and keep the slow burst within its rows (attempt 15), at the cost of a drop near VL at slow of 69 mV against 39 mV, which lowers the static tail there from 0.47 to 0.35 mA at VST = 0.70 V. They are held back only for the operating point of the burst bench. Holding np at VST cuts the header path only to 31 nA and costs the slow start (attempt 10), and a regular-flavour header starves the slow reference (attempt 11).
 
 The charge bench at the ff, 70 C, 0.3 V crossing (`signoff sim signoff/kaypul.toml charge --corner fast --at vdd=0.3 --samples 0`, schematic, 2026-12-21) read 81.8 nA of load against 122.8 nA of charger current, a ratio of 1.50. About 57 nA of that is kp_gate and the tail, so the trigger drew about 25 nA. The stacked header would take about 29 nA off, which leaves the ratio near 2.3 by that count. A ratio of 3 needs the tail device's 11 nA cut as well, for example with a regular-flavour tail, which the slow corner's headroom at VL does not allow with this reference.
+
+## Mismatch at slow
+
+The sign-off run of commit 8f10c97 (`.ci/run` on a clean clone, 2026-12-21, schematic with the extracted kp_boost) fired all 20 mismatch samples of the whole bench at slow, but four started later than 100 ns (samples 3, 8, 18 and 20 at 135, 103, 105 and 123 ns), and sample 3 held only 141 ns. In sample 3 the tail carried 0.79 mA against 0.91 mA at the nominal slow corner, and the carrier peaked at 220 mVpp, so it crossed 200 mVpp late and fell under it early. Most of that spread is the reference's PMOS mirrors, which run in weak inversion, where a threshold offset of a few millivolts moves the current by several per cent.
+
+The attempts below were run on copies of that run's folders (plain ngspice with the run's own netlist and seed, 2026-12-21). Burst bench figures are t_start / t_hold and the tail's highest current.
+
+| Attempt | Change | Samples 3 and 8 (start / hold, ns) | Fast burst bench | Kept |
+|---|---|---|---|---|
+| 16 | tail 13 units (was 12) | 95 / 325 and 83 / 398 | 21.4 / 373 ns, 1.33 mA | no, the ceiling is missed at fast |
+| 17 | as 16, replica l = 0.17 (was 0.18) | 65 / 414 and 64 / 401 | 28.8 / 423 ns, 1.08 mA | yes |
+
+With attempt 17, samples 10 and 12, which held the shortest bursts that started in time (284 and 282 ns), gave 42 / 440 and 51 / 415 ns. On the burst bench typical gives 29.5 / 456 ns with the tail from 1.08 to 0.73 mA, and slow 46.6 / 419 ns with 1.09 to 0.75 mA. The shorter replica flattens the corners further, so the tail's highest current is now 1.08 to 1.09 mA at all three corners.
