@@ -149,7 +149,7 @@ Review of the changed plan
    * - R10
      - Fast corner, low MIM. A tail of 1.2 mA and a window of 0.32 V gave a hold under 200 ns.
      - medium
-     - VH - VL is at least 0.46 V at every corner from the new divider taps. The tail's range over the hold is printed by the burst bench.
+     - VH - VL is at least 0.46 V at every corner from the new divider taps. The tail follows a cascoded replica that is shorter than the tail, which cancels most of the reference's rise from slow to fast, and the tail gate hangs on the replica through 2 kOhm, so it settles without the reference's overshoot (note "Burst: tail bias during the droop"). The burst bench prints the tail's range over the hold.
      - Project rows ``tail_ceiling`` and ``tail_floor``, rows ``osc_hold`` and ``whole_osc_hold``.
    * - R11
      - Timer bench. A gap measured to the nearest p edge passes a swapped decode.

@@ -7,7 +7,7 @@ Every block is a hand-written SPICE subcircuit on the kit's devices. The coil is
 ## Block diagram
 
 ```
-harvester --10k--> VIN --+-- kp_decap (500 pF)
+harvester --10k--> VIN --+-- kp_decap (700 pF)
                          |
                          +-- kp_timer --ck--> kp_phase --p1,p2--------------------------+
                          |                        |                                     |
@@ -93,7 +93,7 @@ kp_boost is one row of 26 transistors over a channel of metal1 tracks, one for e
 
 | Port | Direction | Description |
 |---|---|---|
-| vin | input | harvester node behind the cell's 10 kOhm, decoupled by 500 pF |
+| vin | input | harvester node behind the cell's 10 kOhm, decoupled by 700 pF |
 | vst | inout | storage, 1 nF of stacked MIM |
 | fire | output | high during a burst, at VST level |
 | outp, outn | output | oscillator drains, the coil's two ends |
@@ -105,7 +105,7 @@ Block ports are those of the plan, with one change: kp_bootdrv also gives the in
 
 | Bench | Deck | What it runs |
 |---|---|---|
-| whole | benches/whole.sp | whole chain: threshold bisection, a pumping record from 5 mV below the threshold with the latch set low, and the burst record at about 9 ps steps |
+| whole | benches/whole.sp | whole chain: threshold bisection, a pumping record from 2 mV below the threshold with the latch set low, and the burst record at about 9 ps steps |
 | burst | benches/burst.sp | storage, Schmitt trigger, gate, oscillator and coil, preset 2 mV below VH with the latch low and charged at the chain's rate by a leakage-based charger |
 | charge | benches/charge.sp | the burst blocks charged from empty storage by the same charger until they fire |
 | coldstart | benches/coldstart.sp | whole chain from empty storage for 20 timer periods |
@@ -120,6 +120,8 @@ Figures that the benches take from waveforms come from two scripts of ours, each
 - The p-well and deep n-well junction diodes of the core are simulated as their capacitance only, because the kit's diode models carry a series resistance so small that ngspice loses current balance at the nanoampere level. See `doc/notes/core-well-diodes.md`.
 - The timer and the Schmitt trigger's idle bias rest on subthreshold leakage of nfet_05v0_nvt at Vgs = 0, because the kit's models have gate tunnelling turned off.
 - The pre-boost refills each stack top through an lvt PMOS gated from its own stack, not through NMOS gated by the other phase's pulse, because that pulse never formed at the fast corner with a low input (`doc/notes/boost-start-low-input.md`).
+- The flying capacitors of kp_core are 15 pF, not 10 pF, and kp_decap is 700 pF, not 500 pF. At ff, 70 C and 0.3 V input the chain's reach is so close to VH that its current there rests on the flying capacitors alone, and the larger decap holds the larger transfers to the input dip's budget (`doc/notes/core-hot-low-input.md`, `doc/notes/decap-input-dip.md`).
+- The Schmitt trigger has two comparators on its one reference and divider: a large one sets the latch at VH, because an offset there appears 14/3 times larger at VH, and a small one clears it at VL quickly (`doc/notes/schmitt-mismatch.md`).
 - A whole-chain run takes 6 to 8 CPU minutes, not the plan's 3, because the burst is integrated at about 9 ps steps with every block in the circuit.
 
 ## Documents

@@ -1,6 +1,6 @@
 # Crossings of the specification's ranges
 
-The shortest bench of each block was run once, outside CI, at the four crossings that the specification's ranges allow. The corners are defined in `doc/crossings/crossings.toml`, which includes the project's configuration, and each run was `signoff sim doc/crossings/crossings.toml BENCH --corner NAME --samples 0` on 2026-12-20 (schematic, with the drawn core extracted where the bench holds it). The pump bench was also run with `--at vdd=0.5` at the two crossings whose input is 0.5 V, because its only row in the project's configuration is taken at 0.30 V.
+The shortest bench of each block was run once, outside CI, at the four crossings that the specification's ranges allow. The corners are defined in `doc/crossings/crossings.toml`, which includes the project's configuration, and each run was `signoff sim doc/crossings/crossings.toml BENCH --corner NAME --samples 0` on 2026-12-20 (schematic, with the drawn core extracted where the bench holds it). The timer, charge and burst benches were run again on 2026-12-21 after the redesigns of the trigger and the tail, and the pump bench after its own change. Each table names its runs. The pump bench was also run with `--at vdd=0.5` at the two crossings whose input is 0.5 V, because its only row in the project's configuration is taken at 0.30 V.
 
 | Crossing | Process | Temperature | Input | Resistors and MIM |
 |---|---|---|---|---|
@@ -11,12 +11,14 @@ The shortest bench of each block was run once, outside CI, at the four crossings
 
 ## Timer
 
+Runs of 2026-12-21 (commit 0ed3ae1, the timer bench with the 30 pF loads of the 15 pF flying capacitors):
+
 | Crossing | f_ck at its input (kHz) | gap_pct | start_periods | at the other input |
 |---|---|---|---|---|
-| ss_cold_0v5 | 1.12 | 15.8 % | 0.013 | 0.89 kHz, 15.1 % at 0.3 V |
-| ff_hot_0v3 | 117 | 8.3 % | 0.88 | 171 kHz, 12.5 % at 0.5 V |
-| ss_passives_low | 1.07 | 15.3 % | 0.014 | 1.37 kHz, 16.3 % at 0.5 V |
-| ff_passives_high | 145 | 11.6 % | 1.15 | 95 kHz, 7.0 % at 0.3 V |
+| ss_cold_0v5 | 1.12 | 15.5 % | 0.015 | 0.89 kHz, 17.2 % at 0.3 V |
+| ff_hot_0v3 | 115 | 10.2 % | 0.94 | 176 kHz, 12.5 % at 0.5 V |
+| ss_passives_low | 1.07 | 18.2 % | 0.016 | 1.37 kHz, 16.1 % at 0.5 V |
+| ff_passives_high | 149 | 11.3 % | 1.30 | 94 kHz, 8.8 % at 0.3 V |
 
 Every timer row holds at every crossing.
 
@@ -47,16 +49,22 @@ vst_reach now holds at every crossing.
 
 ## Charge and burst
 
-| Crossing | charge: fires at (V) | charger over load | burst: t_start (ns) | t_hold (ns) | tail range (mA) | carrier (GHz) |
-|---|---|---|---|---|---|---|
-| ss_cold_0v5 | 1.156 | 33 | 130 | 129 | 0.78 to 0.99 | 2.311 |
-| ff_hot_0v3 | 1.157 | 1.8 | 9.0 | 245 | 0.86 to 4.53 | 2.559 |
-| ss_passives_low | 1.157 | 8.4 | 82.9 | 290 | 0.59 to 1.31 | 2.593 |
-| ff_passives_high | 1.157 | 7.5 | 10.4 | 221 | 0.96 to 4.56 | 2.303 |
+Runs of 2026-12-21 (commit 0ed3ae1: the two-comparator Schmitt trigger, the tail on a cascoded l = 0.17 replica with 13 units, the 300 um pair). The tail's range is over the windows of at least 200 mVpp.
+
+| Crossing | charge: fires at (V) | charger over load | burst: t_start (ns) | t_hold (ns) | tail range (mA) | burst bench's load ratio | carrier (GHz) |
+|---|---|---|---|---|---|---|---|
+| ss_cold_0v5 | 1.163 | 21 | 46.6 | 419 | 0.75 to 1.09 | 10.7 | 2.320 |
+| ff_hot_0v3 | 1.145 | 1.50 | 29.2 | 419 | 0.79 to 1.07 | 1.57 | 2.565 |
+| ss_passives_low | 1.157 | 5.4 | 20.5 | 320 | 0.62 to 1.40 | 2.74 | 2.583 |
+| ff_passives_high | 1.148 | 6.1 | none | 0 | about 0.8, from storage's slope | 6.0 | 2.313 |
 
 What misses, each standing in `signoff/pending`:
 
-- ss_cold_0v5 shares the slow corner's late start (130 ns against 100 ns) and short hold (129 ns against 200 ns). ss_passives_low, with the low MIM, starts in 83 ns, so the high MIM's lower carrier and slower tail settle together set the slow corner's miss.
-- ff_hot_0v3 is the crossing that the plan's review named. The burst blocks draw 64 to 67 nA from storage while waiting, mostly the leakage of kp_gate's header, and the chain itself delivers only 34 nA into 1.25 V there (pump bench above). The bench charger, which follows the timer's leakage element, still fires the trigger, but with a ratio of 1.8 against the 3 that the plan asks, and the real chain would stall below VH.
-- The tail's reference overshoots to 4.5 mA at both ff crossings, as it does at the fast corner.
+- ff_passives_high does not oscillate. The tail carries about 0.8 mA through the droop, but the carrier decays from its seed. The replica's length compensation lowers the current from ss and 0 C to ff and 70 C, the high resistor lowers it further, and the high MIM lowers the carrier and with it the tank's parallel resistance. These causes have not been separated by runs.
+- ss_passives_low runs the other way: the low resistor lifts the tail to 1.40 mA for the first 150 ns, over the 1.3 mA ceiling, and the burst bench's storage load ratio is 2.74 against 3.
+- ff_hot_0v3 is the crossing that the plan's review named. The burst blocks draw 78 to 82 nA from storage while waiting, and the chain delivers 50 nA into 1.25 V (pump bench above), so the real chain would stall below VH. The bench charger, which follows the timer's leakage element, still fires the trigger, with a ratio of 1.50 against the 3 that the plan asks.
 - The carrier lies outside the 2.4 GHz band at every crossing. Only the typical corner's carrier is held to the band, by a stretch row.
+
+The resistor corner moves the tail's reference current by about a quarter each way, and the window of 0.6 to 1.3 mA leaves no room for that once process and temperature have used their share. Closing both passives crossings needs a tail current that depends less on the resistor, or a pair that starts at a lower current at ff and 70 C.
+
+The earlier runs of 2026-12-20, with the previous tail, started the carrier at ss_cold_0v5 in 130 ns and held it 129 ns, and overshot to 4.5 mA at both ff crossings.
