@@ -76,4 +76,4 @@ The attempts below were run on copies of that run's folders (plain ngspice with 
 | 16 | tail 13 units (was 12) | 95 / 325 and 83 / 398 | 21.4 / 373 ns, 1.33 mA | no, the ceiling is missed at fast |
 | 17 | as 16, replica l = 0.17 (was 0.18) | 65 / 414 and 64 / 401 | 28.8 / 423 ns, 1.08 mA | yes |
 
-With attempt 17, samples 10 and 12, which held the shortest bursts that started in time (284 and 282 ns), gave 42 / 440 and 51 / 415 ns. On the burst bench typical gives 29.5 / 456 ns with the tail from 1.08 to 0.73 mA, and slow 46.6 / 419 ns with 1.09 to 0.75 mA. The shorter replica flattens the corners further, so the tail's highest current is now 1.08 to 1.09 mA at all three corners.
+With attempt 17, samples 18 and 20 gave 61 / 395 and 70 / 403 ns, and samples 10 and 12, which held the shortest bursts that started in time (284 and 282 ns), gave 42 / 440 and 51 / 415 ns. On the burst bench typical gives 29.5 / 456 ns with the tail from 1.08 to 0.73 mA, and slow 46.6 / 419 ns with 1.09 to 0.75 mA. The shorter replica flattens the corners further, so the tail's highest current is now 1.08 to 1.09 mA at all three corners.
