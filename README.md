@@ -26,52 +26,53 @@ harvester --10k--> VIN --+-- kp_decap (700 pF)
 
 ## Results
 
-All figures come from the `signoff run` of 2026-12-20 on each configuration, which CI repeats (fixed seeds). Every block is simulated from its schematic, except the drawn core kp_boost, which every bench simulates from its Magic extraction (capacitance only). Typical is tt, 0.35 V, 27 C, slow is ss, 0.3 V, 0 C with resistors and MIM high, and fast is ff, 0.5 V, 70 C with resistors and MIM low. `signoff/boost.toml` ends SIGNOFF PASS, and `signoff/kaypul.toml` ends SIGNOFF OPEN with every unmet row in `signoff/pending`.
+All figures come from the `signoff run` of 2026-12-21 on each configuration at commit f713b71 (`.ci/run` on a clean clone, fixed seeds). Every block is simulated from its schematic, except the drawn core kp_boost, which every bench simulates from its Magic extraction (capacitance only). Typical is tt, 0.35 V, 27 C, slow is ss, 0.3 V, 0 C with resistors and MIM high, and fast is ff, 0.5 V, 70 C with resistors and MIM low. `signoff/boost.toml` ends SIGNOFF PASS. `signoff/kaypul.toml` ended SIGNOFF FAIL in that run on one row that was not yet listed, burst_load_ratio at slow, which now stands in `signoff/pending` (see below).
 
 | Row | Figure | Limit | Typical | Slow | Fast | Status |
 |---|---|---|---|---|---|---|
 | bursts_typical, bursts | whole.fired | at least 1 | 1 | 1 | 1 | met |
-| vst_at_fire | whole.vst_fire | at least 1.0 V | 1.166 V | 1.155 V | 1.158 V | met |
-| osc_start | burst.t_start | at most 100 ns | 17.9 ns | 133 ns | 9.0 ns | open (slow) |
-| osc_hold | burst.t_hold | at least 200 ns | 322 ns | 126 ns | 245 ns | open (slow) |
-| stress_0v5 | whole.v_stress at 0.5 V | at most 1.95 V | 1.43 V | 1.44 V | 1.62 V | met |
-| mc_fires | whole.fired, 20 samples at slow | at least 1 | | 6 of 20 fire | | open |
-| mc_osc_start | whole.t_start, 20 samples | at most 100 ns | | 32 to 149 ns in the 6 that fire | | open |
-| mc_osc_hold | whole.t_hold, 20 samples | at least 200 ns | | 68 to 236 ns in the 6 that fire, 0 in 3 more | | open |
-| timer_start | timer.start_periods | at most 3 | 0.15 | 0.014 | 1.27 | met |
-| chain_start | coldstart.vst_gain | at least 20 mV | 80.7 mV | 69.8 mV | 100.8 mV | met |
-| chain_start_off | coldstart.gate_max | at most 0.1 V | 0.0005 V | 0.0001 V | 0.012 V | met |
-| vst_reach (drawn core) | pump.vst_end | at least 1.0 V | 1.017 V | 1.006 V | 1.043 V | met |
+| vst_at_fire | whole.vst_fire | at least 1.0 V | 1.166 V | 1.155 V | 1.149 V | met |
+| osc_start | burst.t_start | at most 100 ns | 29.5 ns | 46.6 ns | 28.8 ns | met |
+| osc_hold | burst.t_hold | at least 200 ns | 456 ns | 418 ns | 423 ns | met |
+| stress_0v5 | whole.v_stress at 0.5 V | at most 1.95 V | 1.37 V | 1.45 V | 1.27 V | met |
+| mc_fires | whole.fired, 20 samples at slow | at least 1 | | 20 of 20 fire | | met |
+| mc_osc_start | whole.t_start, 20 samples | at most 100 ns | | 33.7 to 69.7 ns | | met |
+| mc_osc_hold | whole.t_hold, 20 samples | at least 200 ns | | 395 to 450 ns | | met |
+| timer_start | timer.start_periods | at most 3 | 0.16 | 0.016 | 1.43 | met |
+| chain_start | coldstart.vst_gain | at least 20 mV | 117 mV | 85.5 mV | 143 mV | met |
+| chain_start_off | coldstart.gate_max | at most 0.1 V | 0.001 V | 0.0001 V | 0.020 V | met |
+| vst_reach (drawn core) | pump.vst_end | at least 1.0 V | 1.029 V | 1.014 V | 1.064 V | met |
 | interval_0v35, interval_monotonic, power_0v35, energy_agreement | model | | | | | not written |
-| carrier_band (stretch) | burst.f_carrier | 2.400 to 2.4835 GHz | 2.458 GHz | | | met |
-| start_0v25 (stretch) | coldstart.vst_gain at 0.25 V | at least 20 mV | 53.4 mV | | | met |
+| carrier_band (stretch) | burst.f_carrier | 2.400 to 2.4835 GHz | 2.437 GHz | | | met |
+| start_0v25 (stretch) | coldstart.vst_gain at 0.25 V | at least 20 mV | 57.1 mV | | | met |
 | burst_0v25 (stretch) | whole.fired at 0.25 V | at least 1 | 0 | | | missed |
 
 The project's own rows:
 
 | Row | Figure | Limit | Typical | Slow | Fast | Status |
 |---|---|---|---|---|---|---|
-| whole_osc_start | whole.t_start | at most 100 ns | 15.9 ns | 124 ns | 8.2 ns | open (slow) |
-| whole_osc_hold | whole.t_hold | at least 200 ns | 325 ns | 131 ns | 246 ns | open (slow) |
-| whole_burst_steps | whole.steps_per_cycle | at least 40 | 45.3 | 48.8 | 43.5 | met |
-| burst_steps | burst.steps_per_cycle | at least 40 | 54.3 | 58.0 | 51.2 | met |
-| closure_at_vh | burst.vst_close_less_vh_mv | -10 to 10 mV | -0.76 mV | -2.32 mV | -0.12 mV | met |
-| tail_ceiling | burst.i_tail_max_ma | at most 1.3 mA | 3.11 mA | 0.97 mA | 4.56 mA | open |
-| tail_floor | burst.i_tail_min_ma | at least 0.6 mA | 0.73 mA | 0.78 mA | 0.86 mA | met |
-| burst_load_ratio | burst.charge_ratio | at least 3 | 13.8 | 8.5 | 7.3 | met |
+| whole_osc_start | whole.t_start | at most 100 ns | 27.2 ns | 41.9 ns | 28.2 ns | met |
+| whole_osc_hold | whole.t_hold | at least 200 ns | 459 ns | 423 ns | 423 ns | met |
+| whole_burst_steps | whole.steps_per_cycle | at least 40 | 46.1 | 48.5 | 43.6 | met |
+| burst_steps | burst.steps_per_cycle | at least 40 | 54.4 | 57.3 | 51.5 | met |
+| closure_at_vh | burst.vst_close_less_vh_mv | -10 to 10 mV | 1.62 mV | -3.13 mV | 1.88 mV | met |
+| tail_ceiling | burst.i_tail_max_ma | at most 1.3 mA | 1.08 mA | 1.09 mA | 1.08 mA | met |
+| tail_floor | burst.i_tail_min_ma | at least 0.6 mA | 0.73 mA | 0.75 mA | 0.80 mA | met |
+| burst_load_ratio | burst.charge_ratio | at least 3 | 9.18 | 2.75 | 6.02 | open (slow) |
 | charge_fires | charge.fired | at least 1 | 1 | 1 | 1 | met |
-| charge_vst_fire | charge.vst_fire | at least 1.0 V | 1.167 V | 1.157 V | 1.158 V | met |
-| charge_gate_off | charge.gate_max_pre | at most 0.1 V | 0.0004 V | 0.00004 V | 0.012 V | met |
-| charge_load_ratio | charge.charge_ratio | at least 3 | 13.7 | 8.2 | 7.5 | met |
-| chain_start_0v30 | coldstart.vst_gain at 0.30 V | at least 20 mV | 68.0 mV | 69.8 mV | 56.7 mV | met |
-| pump_gain_0v30 | pump.dv_cycle_mv at 0.30 V | at least 0.5 mV | 1.34 mV | 1.34 mV | 0.96 mV | met |
-| phase_gap | timer.gap_pct | at least 5 % | 11.5 % | 15.1 % | 12.5 % | met |
-| phase_gap_0v30 | timer.gap_pct at 0.30 V | at least 5 % | 8.4 % | 15.1 % | 8.3 % | met |
-| timer_rate_fast | timer.f_ck_khz at 0.30 and 0.50 V | at most 200 kHz | | | 117 and 171 kHz | met |
+| charge_vst_fire | charge.vst_fire | at least 1.0 V | 1.167 V | 1.156 V | 1.150 V | met |
+| charge_gate_off | charge.gate_max_pre | at most 0.1 V | 0.001 V | 0.0001 V | 0.021 V | met |
+| charge_load_ratio | charge.charge_ratio | at least 3 | 9.08 | 5.45 | 6.08 | met |
+| chain_start_0v30 | coldstart.vst_gain at 0.30 V | at least 20 mV | 99.3 mV | 85.5 mV | 78.8 mV | met |
+| pump_gain_0v30 | pump.dv_cycle_mv at 0.30 V | at least 0.5 mV | 1.99 mV | 1.97 mV | 1.43 mV | met |
+| input_dip | pump.vin_dip_pct | at most 5 % | 3.5 % | 0.6 % | | met |
+| phase_gap | timer.gap_pct | at least 5 % | 13.0 % | 17.2 % | 12.5 % | met |
+| phase_gap_0v30 | timer.gap_pct at 0.30 V | at least 5 % | 13.7 % | 17.2 % | 10.2 % | met |
+| timer_rate_fast | timer.f_ck_khz at 0.30 and 0.50 V | at most 200 kHz | | | 115 and 176 kHz | met |
 
-The slow corner's burst is what stays open. The tail's reference settles slowly there, so the carrier reaches 200 mVpp late and falls below it before storage reaches VL (`doc/notes/whole-slow-start.md`). The faster tail switch that made slow oscillate at all lets the reference overshoot to 3 to 4.6 mA at typical and fast. Under mismatch the threshold spreads from 0.97 to 1.29 V, far wider than the plan's 0.10 V, and most slow samples don't complete a burst. The crossings, run once outside CI, are in `doc/notes/crossings.md`; their misses stand in `signoff/pending` too.
+Every row of the three corners is met except the burst bench's storage load ratio at slow. That bench reads the burst blocks' load at slow as one of two levels, 0.18 or 0.36 nA, with the same blocks, and this run read the higher one (`doc/notes/burst-idle-two-levels.md`). The charge bench's ratio for the same blocks at slow is 5.45. Under mismatch the trigger's VH spans 1.129 to 1.173 V over the 20 slow samples. The crossings, run once outside CI, are in `doc/notes/crossings.md`: at ff, 70 C, 0.3 V the burst blocks' load exceeds the chain's current, at ff with resistors and MIM high the carrier does not start, and at ss with them low the tail peaks at 1.40 mA. Those misses stand in `signoff/pending` too.
 
-Other figures of the same run: the timer runs at 15.6 kHz at typical and 0.35 V, the whole chain's carrier is 2.455 GHz at typical (2.305 GHz at slow, 2.554 GHz at fast), and the drawn core covers 20,900 um2. The input dips 6.2 % at the clock edges in the whole chain at typical, against the plan's 5 %; no row judges it.
+Other figures of the same run: the timer runs at 15.6 kHz at typical and 0.35 V, the whole chain's carrier is 2.430 GHz at typical (2.314 GHz at slow, 2.557 GHz at fast), and the drawn core covers 20,900 um2. The input dips 3.0 % at the clock edges in the whole chain at typical.
 
 ## Commands
 
@@ -122,7 +123,7 @@ Figures that the benches take from waveforms come from two scripts of ours, each
 - The pre-boost refills each stack top through an lvt PMOS gated from its own stack, not through NMOS gated by the other phase's pulse, because that pulse never formed at the fast corner with a low input (`doc/notes/boost-start-low-input.md`).
 - The flying capacitors of kp_core are 15 pF, not 10 pF, and kp_decap is 700 pF, not 500 pF. At ff, 70 C and 0.3 V input the chain's reach is so close to VH that its current there rests on the flying capacitors alone, and the larger decap holds the larger transfers to the input dip's budget (`doc/notes/core-hot-low-input.md`, `doc/notes/decap-input-dip.md`).
 - The Schmitt trigger has two comparators on its one reference and divider: a large one sets the latch at VH, because an offset there appears 14/3 times larger at VH, and a small one clears it at VL quickly (`doc/notes/schmitt-mismatch.md`).
-- A whole-chain run takes 6 to 8 CPU minutes, not the plan's 3, because the burst is integrated at about 9 ps steps with every block in the circuit.
+- A whole-chain run takes 8 to 11 CPU minutes, not the plan's 3, because the burst is integrated at about 9 ps steps with every block in the circuit and the pumping stretch before the flip at 100 ns steps (`doc/notes/whole-burst-record-sink.md`).
 
 ## Documents
 
