@@ -162,4 +162,4 @@ Review of the changed plan
      - The charge and burst benches print the chain's current near VH over the storage load.
      - Project rows ``charge_load_ratio`` and ``burst_load_ratio``, and the crossing runs.
 
-Status after the signoff run of 2026-12-21 (commit f713b71, schematic, drawn core extracted): the rows that cover L1 to L7 and R9 to R11 are met at every corner, and the three mismatch rows are met in all 20 samples at slow. The trigger's VH now spreads over 45 mV (1.129 to 1.173 V) under mismatch (note "Schmitt trigger: threshold spread under mismatch"), and the tail stays between 0.73 and 1.09 mA over the hold at the three corners. The burst bench's storage load ratio at slow reads 2.75, because the two-comparator trigger raised its idle current at slow by about half. The 5.49 of the run before came from an operating point that left the trigger's pg node above storage (note "Burst bench: storage load at slow read at two levels"). The row stands in ``signoff/pending``. R12's ``charge_load_ratio`` is met at the three corners and ``burst_load_ratio`` at typical and fast, and both miss at the ff, 70 C, 0.3 V crossing, where the chain's 50 nA into 1.25 V falls short of the burst blocks' 82 nA of load. The crossings with the passives at their other extremes also miss: at ff with resistors and MIM high the carrier does not start, and at ss with them low the tail peaks at 1.40 mA. Every open item stands in ``signoff/pending``.
+Status after the signoff run of 2026-12-21 (commit f713b71, schematic, drawn core extracted): the rows that cover L1 to L7 and R9 to R11 are met at every corner, and the three mismatch rows are met in all 20 samples at slow. The trigger's VH now spreads over 45 mV (1.129 to 1.173 V) under mismatch (note "Schmitt trigger: threshold spread under mismatch"), and the tail stays between 0.73 and 1.09 mA over the hold at the three corners. The burst bench's storage load ratio at slow read 2.75 in that run, against 5.49 in the run before, because the burst run's operating point started the trigger close to its decision and the load window caught its current (note "Burst bench: storage load at slow read at two levels"). The row stands in ``signoff/pending``. R12's ``charge_load_ratio`` is met at the three corners and ``burst_load_ratio`` at typical and fast, and both miss at the ff, 70 C, 0.3 V crossing, where the chain's 50 nA into 1.25 V falls short of the burst blocks' 82 nA of load. The crossings with the passives at their other extremes also miss: at ff with resistors and MIM high the carrier does not start, and at ss with them low the tail peaks at 1.40 mA. Every open item stands in ``signoff/pending``.

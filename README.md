@@ -70,7 +70,7 @@ The project's own rows:
 | phase_gap_0v30 | timer.gap_pct at 0.30 V | at least 5 % | 13.7 % | 17.2 % | 10.2 % | met |
 | timer_rate_fast | timer.f_ck_khz at 0.30 and 0.50 V | at most 200 kHz | | | 115 and 176 kHz | met |
 
-Every row of the three corners is met except the burst bench's storage load ratio at slow. The burst blocks draw 0.36 nA from storage at slow, since the two-comparator trigger raised its own idle current there, against 0.98 nA from the bench's charger. The run before read 5.49 only because its operating point left the trigger's pg node above storage (`doc/notes/burst-idle-two-levels.md`). The charge bench's ratio for the same blocks at slow is 5.45. Under mismatch the trigger's VH spans 1.129 to 1.173 V over the 20 slow samples. The crossings, run once outside CI, are in `doc/notes/crossings.md`: at ff, 70 C, 0.3 V the burst blocks' load exceeds the chain's current, at ff with resistors and MIM high the carrier does not start, and at ss with them low the tail peaks at 1.40 mA. Those misses stand in `signoff/pending` too.
+Every row of the three corners is met except the burst bench's storage load ratio at slow. In this run the burst run's operating point started the trigger close to its decision, so it flipped 2 mV under VH within 0.36 ms and the load window read 0.36 nA, twice the 0.18 nA of the run before (`doc/notes/burst-idle-two-levels.md`). The charge bench's ratio for the same blocks at slow is 5.45. Under mismatch the trigger's VH spans 1.129 to 1.173 V over the 20 slow samples. The crossings, run once outside CI, are in `doc/notes/crossings.md`: at ff, 70 C, 0.3 V the burst blocks' load exceeds the chain's current, at ff with resistors and MIM high the carrier does not start, and at ss with them low the tail peaks at 1.40 mA. Those misses stand in `signoff/pending` too.
 
 Other figures of the same run: the timer runs at 15.6 kHz at typical and 0.35 V, the whole chain's carrier is 2.430 GHz at typical (2.314 GHz at slow, 2.557 GHz at fast), and the drawn core covers 20,900 um2. The input dips 3.0 % at the clock edges in the whole chain at typical.
 

@@ -9,11 +9,13 @@ The burst bench measures the storage load of the burst blocks while storage clim
 | copy of the first run's deck with the new tail | 13 units, replica l = 0.17 | as the first run | 0.179 | 5.48 |
 | sign-off run of commit f713b71 | 13 units, replica l = 0.17 | as commit 8f10c97 | 0.358 | 2.75 |
 
-The two versions of the bench differ only in the voltage at which storage is held through the threshold climb, which comes before the burst run's own operating point. The operating points differ in one node. In every run that read 0.18 nA the burst run's initial solution put the trigger's pg node at 1.5 V, above storage at 1.154 V, and in every run that read 0.36 nA it put pg at 1.127 V, where the power-good stage holds it. A pg node above storage has only sub-nA devices to pull it back, and while it relaxes it feeds storage, which hides half of the load. The lower level is therefore an artefact of the operating point, and the load at slow is about 0.36 nA.
+The two versions of the bench differ only in the voltage at which storage is held through the threshold climb, which comes before the burst run's own operating point. The operating points differ in one node: in every run that read 0.18 nA the burst run's initial solution put the trigger's pg node at 1.5 V, above storage at 1.154 V, and in every run that read 0.36 nA it put pg at 1.127 V.
 
-That load misses the row. The bench's charger gives 0.98 nA, and the chain itself gives 0.87 nA into 1.25 V at slow (pump bench), so the ratio is 2.75 on the bench and about 2.4 against the chain, under the plan's 3. The two-comparator trigger raised its own idle current at slow by about half (note "Schmitt trigger: threshold spread under mismatch"). The charge bench, which reads 5.45 at slow, has not been checked for the same artefact.
+Copies of the two sign-off runs' burst decks at slow, stopped at the flip with every node saved (plain ngspice, 2026-12-21), show what follows. With pg at 1.5 V (commit 8f10c97) storage climbs for 2.55 ms and the trigger flips 0.7 mV under the static VH, and the blocks' current averages 0.18 nA. With pg at 1.127 V (commit f713b71) the blocks draw 0.34 to 0.38 nA from the start, and the trigger flips after only 0.36 ms, with storage 1.95 mV under VH, close to the preset. The load window, from a tenth to six tenths of the time to the flip, then lies inside a run in which the trigger is already on its way over. The charge bench, which reaches VH from empty storage, reads 0.18 nA at slow over four timer periods before its flip.
+
+So the 0.36 nA is not a larger waiting load of the blocks but the current of a trigger that starts close to its decision, and which operating point the burst run finds depends on what the simulator solved before it. Why pg lands at 1.5 V in one case, and why the trigger then waits, has not been found.
 
 ## Next steps
 
-- Start pg at its waiting level in the burst bench's initial conditions, so the operating point can't land above storage.
-- Bring the trigger's idle current at slow back near the plan's 0.1 nA, or raise the chain's current near VH at slow.
+- Start pg at its waiting level in the burst bench's initial conditions, and check whether the early flip follows pg or another node.
+- Take the load from a window that does not depend on the time to the flip, or from a preset further below VH.
