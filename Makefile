@@ -13,6 +13,16 @@ interval: layout
 	@status=0; signoff sim signoff/kaypul.toml interval --corner typical --samples 0 --at vdd=0.3,0.35,0.5 -j 3 \
 		--out build/interval || status=$$?; $(PYTHON) tools/interval_report.py && exit $$status
 
+.PHONY: temperature
+# signoff sim also exits 1 when a model row misses at 0 or 70 C, where the specification binds none, so its status
+# is ignored and the report judges every run from its own folder.
+temperature: layout
+	rm -rf build/temperature
+	$(PYTHON) tools/temperature_report.py record --state build/temperature-tree.json
+	-signoff sim signoff/kaypul.toml model --corner typical --samples 0 --at temp=0,27,70 -j 1 --out build/temperature
+	$(PYTHON) tools/temperature_report.py report --state build/temperature-tree.json --runs build/temperature/spec/model \
+		--temperatures 0,27,70 --note doc/notes/temperature-runs.md
+
 test:
 	$(PYTHON) -m pytest -q tests
 

@@ -22,7 +22,9 @@ adone [countd] [count] daccount
 .control
 set num_threads=1
 save vst fire count x1.ck x1.xgate.gate
+* a clock that does not run ends the run after 80000 points, not at 100 ms
 stop when v(count) > 0.5
+stop after 80000
 tran 10n 100m 0 1u uic
 let counted = count[length(count)-1]
 if counted > 0.5

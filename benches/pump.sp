@@ -68,7 +68,9 @@ let i_vh_na = 0
 * PERIOD
 * A short first run measures the timer period at this corner, which sets the step of the others.
 save vin ck cnt3
+* a clock that does not run ends the run after 50000 points, not at 200 ms
 stop when v(cnt3) > 0.5
+stop after 50000
 tran 10n 200m 0 1u uic
 let vfirst = v(vin)[length(time) - 1]/2
 let tper = -1
@@ -84,6 +86,7 @@ reset
 if tmax > 0
   save vin ck vst q1 q2 a1 a2 cnt21 i(vcell)
   stop when v(cnt21) > 0.5
+  stop after 30000
   tran 10n 200m 0 $&tmax uic
   let last = length(time) - 1
   let vopen = v(vin)[last]
@@ -159,6 +162,7 @@ if tmax > 0
   alter rhold = 1
   save ck cnt21 i(vhold)
   stop when v(cnt21) > 0.5
+  stop after 30000
   tran 10n 200m 0 $&tmax uic
   let vhalf = vopen/2
   let t11 = -1

@@ -38,7 +38,9 @@ set num_threads=1
 * A short first run measures the period at this corner, and the second run takes 400 steps a period.
 let tmax = -1
 save vin ck cnt3
+* a clock that does not run ends the run after 50000 points, not at 200 ms
 stop when v(cnt3) > 0.5
+stop after 50000
 tran 10n 200m 0 1u
 let vfirst = v(vin)[length(time) - 1]/2
 let tper = -1
@@ -53,6 +55,7 @@ reset
 if tmax > 0
 save v(vin) v(ck) v(p1) v(p2) v(q1) v(q2) i(vsrc) cnt7
 stop when v(cnt7) > 0.5
+stop after 20000
 tran 10n 200m 0 $&tmax
 
 * LEVELS
@@ -98,7 +101,18 @@ if t6 > 0
   meas tran p1f when v(p1)=$&half fall=1 from=$&t4
   meas tran p2r when v(p2)=$&half rise=1 from=$&t4
   meas tran q2r when v(q2)=$&half rise=1 from=$&t4
-  if q2r > 0
+  let found = vector(8)
+  let found[0] = q2f
+  let found[1] = p2f
+  let found[2] = p1r
+  let found[3] = q1r
+  let found[4] = q1f
+  let found[5] = p1f
+  let found[6] = p2r
+  let found[7] = q2r
+  if minimum(found) < 0
+    echo "timer: a phase edge is missing in the period after the fourth ck rise"
+  else
     let gaps = vector(6)
     let gaps[0] = p2f - q2f
     let gaps[1] = p1r - p2f
@@ -130,7 +144,16 @@ if t6 > 0
   meas tran r2b when v(p2)=$&high rise=1 from=$&t4
   meas tran f2a when v(p2)=$&high fall=1 from=$&t4
   meas tran f2b when v(p2)=$&low fall=1 from=$&t4
-  if f2b > 0
+  let found = vector(8)
+  let found[0] = r1a
+  let found[1] = r1b
+  let found[2] = f1a
+  let found[3] = f1b
+  let found[4] = r2a
+  let found[5] = r2b
+  let found[6] = f2a
+  let found[7] = f2b
+  if minimum(found) > 0
     let edges = vector(4)
     let edges[0] = r1b - r1a
     let edges[1] = f1b - f1a

@@ -29,7 +29,7 @@ cseed seedr outp 4f
 * 125 mVpp), so the steps lengthen once the hold is over. The bench latch keeps it off before
 * the flip, because the step control follows a tone of any amplitude whose current is above abstol.
 * An XSPICE device sets trtol = 1 for the whole deck, so xtrtol keeps the default of 7 for the
-* threshold search and the pumping record, and the burst run alone sets it to 1.
+* threshold search, and the pumping and burst run sets it to 1 before it starts.
 .param ftone=6.7e9
 bwindow window 0 v = 1/(1+exp(-(v(fire)-0.5)/0.02))*(1-1/(1+exp(-(v(elapsed)-0.008)/0.0005)))
 apace window pace pacer
@@ -66,11 +66,15 @@ bsink sink 0 v = 1/(1+exp((v(latched)-0.75)/0.02))/(1+exp(-({vpre}-0.02-v(vst))/
 .control
 set num_threads=1
 set filetype=binary
+* a resumed run prints its time point every quarter second otherwise
+set norefvalue
 
 * THRESHOLD SEARCH
 * Storage is preset with the latch low and left for 50 us at each step of a bisection from 0.9 to
-* 1.4 V, with no charging. A ramp is no use here, because the comparator decides so late at any
-* ramp that a run can afford that the crossing lands up to 25 mV above the static threshold at slow.
+* 1.4 V. A ramp is no use here, because the comparator decides so late at any ramp that a run can
+* afford that the crossing lands up to 25 mV above the static threshold at slow. The cell ramps up
+* here as in every run, so at fast, where the chain pumps about 25 mV in 50 us, the search finds
+* the level from which pumping fires the trigger, about 20 mV under its static threshold.
 * the bisection's own vectors live in the const plot, which destroy all keeps
 setplot const
 let lo = 0.9
@@ -106,16 +110,21 @@ echo "vh_search = $&vh"
 let vpre = vh-0.002
 set vpre = "$&vpre"
 
-* PUMPING RECORD
-* Every node from 2 mV below the threshold, with steps of at most 100 ns, because 1 us trapezoidal
-* steps ring on the stack nodes of the phase logic. The record stops at the flip or after 15000
-* points (about 25 timer cycles at typical), which keeps it near 100 MB at slow.
+* PUMPING AND BURST RUN
+* One run from 2 mV below the threshold through the burst, with steps of at most 100 ns, because
+* 1 us trapezoidal steps ring on the stack nodes of the phase logic and threw the latch half over
+* just under its threshold. It saves every node but the devices' internal ones. The run pauses at
+* the flip or after 15000 points to write the pumping record, which gives the stress of every
+* device, and then resumes for the burst. 15000 points are 1.5 ms, about one timer period at slow.
+* xtrtol = 1 holds from the start. At 7 the pumping record read the peak across kp_boost x20 62 mV
+* under a rerun at 10 ns steps (typical, 0.5 V input), and at 1 it reads 6 mV over it.
 destroy all
 delete all
 alterparam vinit=$vpre
 alterparam vpre=$vpre
 reset
-save all
+option xtrtol=1
+save nointernals
 stop when v(fire) > 0.5
 stop after 15000
 tran 10n 50m 0 100n
@@ -131,36 +140,68 @@ if t_last > 100u
   echo "vin_dip_pct = $&vin_dip_pct"
 end
 
+* NO-GAIN END
+* A run that paused on its point count ends here when storage, read at the timer's rising edges
+* (ck through half the input), has gained nothing over the last 4 timer cycles and has never been
+* 1 mV above its preset, the rise that burstmeas.py needs for fired. Such a chain has met its load
+* below that level, so it can't fire, and the 0.25 V stretch run stops after 15000 points and not
+* 150000. The first two edges are the timer's start and are never compared.
+let resuming = 1
+let firewave = v(fire)
+let points = length(firewave)
+if firewave[points-1] < 0.5
+  let ckwave = v(x1.ck)
+  let stwave = v(vst)
+  let vinwave = v(vin)
+  let above = ckwave ge 0.5*vinwave[points-1]
+  let rising = above[1,points-1] gt above[0,points-2]
+  let edges = mean(rising)*(points-1)
+  if edges > 6.5
+    let edgecount = avg(rising)*(vector(points-1)+1)
+    let stlater = stwave[1,points-1]
+    let st_last = mean(stlater*rising*(abs(edgecount-edges) lt 0.5))*(points-1)
+    let st_early = mean(stlater*rising*(abs(edgecount-edges+4) lt 0.5))*(points-1)
+    if st_last le st_early
+      if vecmax(stwave) lt $vpre+0.001
+        let resuming = 0
+        echo "whole: storage gained nothing over 4 timer cycles and never rose 1 mV above its preset, so the chain can't fire"
+      end
+    end
+  end
+end
+
 * BURST RECORD
-* The same start again to the flip and through the burst, saving the nets of the burst blocks and
-* the core. The pumping stretch keeps the 100 ns steps of the record above, because at 1 us steps
-* the latch was thrown half over just under its threshold and drained storage with fire low.
-* The list must follow the nets of kp_schmitt and kp_gate, which vstress --cover checks.
-destroy all
-delete all
-reset
-option xtrtol=1
-save vin vst fire outp outn x1.ref x1.tail x1.p1 x1.p2 x1.a1 x1.a2 elapsed sink
-save x1.xgate.bias x1.xgate.deg x1.xgate.drive x1.xgate.drive_n x1.xgate.fire_n x1.xgate.gate
-save x1.xgate.kick x1.xgate.nb x1.xgate.np x1.xgate.sense x1.xgate.supply x1.xgate.foot
-save x1.xschmitt.common x1.xschmitt.d1 x1.xschmitt.d2 x1.xschmitt.decide x1.xschmitt.decide_n
-save x1.xschmitt.fire_n x1.xschmitt.n1 x1.xschmitt.n2 x1.xschmitt.n3 x1.xschmitt.n4 x1.xschmitt.n5
-save x1.xschmitt.n6 x1.xschmitt.n7 x1.xschmitt.n8 x1.xschmitt.n9 x1.xschmitt.n10 x1.xschmitt.n11
-save x1.xschmitt.n12 x1.xschmitt.n13 x1.xschmitt.pb x1.xschmitt.pg x1.xschmitt.pg_n x1.xschmitt.pg_stack
-save x1.xschmitt.r1 x1.xschmitt.r2 x1.xschmitt.set_enable x1.xschmitt.state x1.xschmitt.state_n
-save x1.xschmitt.tap x1.xschmitt.release x1.xschmitt.armed x1.xschmitt.arm_drive
-save x1.xschmitt.high_ref x1.xschmitt.high_common x1.xschmitt.high_d1 x1.xschmitt.high_d2
-save x1.xschmitt.high_decide x1.xschmitt.high_decide_n x1.xschmitt.hold
-save x1.xcore.g0 x1.xcore.g1 x1.xcore.g2 x1.xcore.g3 x1.xcore.g4
-save x1.xcore.n1 x1.xcore.n2 x1.xcore.n3 x1.xcore.n4
-* 150000 points leave 87000 for pumping besides the burst's 63000, nearly twice the slowest flip seen
-* (49000 at slow), so a chain that pumps too slowly to fire, as at 0.25 V input, ends here
-stop when v(elapsed) > 1.2
-stop when v(sink) > 0.5
-stop after 150000
-tran 10n 50m 0 100n
+* The nets of the burst blocks and the core, from the preset through the burst. The list must
+* follow the nets of kp_schmitt and kp_gate, which vstress --cover checks. 150000 points from the
+* preset leave 87000 for pumping besides the burst's 63000, half as much again as the slowest flip
+* of the mismatch samples (55700 points at slow). After the resume the pacer's breakpoints still
+* hold the step at 16 ps but no longer cut it short after each one, which saves about 2600 points
+* in the first 20 ns and leaves the burst's figures where they were.
+if resuming > 0.5
+  delete all
+  stop when v(elapsed) > 1.2
+  stop when v(sink) > 0.5
+  stop after 150000
+  resume
+end
 let preset = v(vst)*0+$vpre
-write burst.raw
+set burstnets = ( vin vst fire outp outn x1.ref x1.tail x1.p1 x1.p2 x1.a1 x1.a2 elapsed sink )
+set burstnets = ( $burstnets x1.xgate.bias x1.xgate.deg x1.xgate.drive x1.xgate.drive_n x1.xgate.fire_n )
+set burstnets = ( $burstnets x1.xgate.gate x1.xgate.kick x1.xgate.nb x1.xgate.np x1.xgate.sense )
+set burstnets = ( $burstnets x1.xgate.supply x1.xgate.foot )
+set burstnets = ( $burstnets x1.xschmitt.common x1.xschmitt.d1 x1.xschmitt.d2 x1.xschmitt.decide )
+set burstnets = ( $burstnets x1.xschmitt.decide_n x1.xschmitt.fire_n x1.xschmitt.n1 x1.xschmitt.n2 )
+set burstnets = ( $burstnets x1.xschmitt.n3 x1.xschmitt.n4 x1.xschmitt.n5 x1.xschmitt.n6 x1.xschmitt.n7 )
+set burstnets = ( $burstnets x1.xschmitt.n8 x1.xschmitt.n9 x1.xschmitt.n10 x1.xschmitt.n11 x1.xschmitt.n12 )
+set burstnets = ( $burstnets x1.xschmitt.n13 x1.xschmitt.pb x1.xschmitt.pg x1.xschmitt.pg_n )
+set burstnets = ( $burstnets x1.xschmitt.pg_stack x1.xschmitt.r1 x1.xschmitt.r2 x1.xschmitt.set_enable )
+set burstnets = ( $burstnets x1.xschmitt.state x1.xschmitt.state_n x1.xschmitt.tap x1.xschmitt.release )
+set burstnets = ( $burstnets x1.xschmitt.armed x1.xschmitt.arm_drive x1.xschmitt.high_ref )
+set burstnets = ( $burstnets x1.xschmitt.high_common x1.xschmitt.high_d1 x1.xschmitt.high_d2 )
+set burstnets = ( $burstnets x1.xschmitt.high_decide x1.xschmitt.high_decide_n x1.xschmitt.hold )
+set burstnets = ( $burstnets x1.xcore.g0 x1.xcore.g1 x1.xcore.g2 x1.xcore.g3 x1.xcore.g4 )
+set burstnets = ( $burstnets x1.xcore.n1 x1.xcore.n2 x1.xcore.n3 x1.xcore.n4 )
+write burst.raw $burstnets preset
 
 .endc
 .end

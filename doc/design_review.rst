@@ -167,3 +167,58 @@ Status after an earlier signoff run of 2026-12-21 (schematic, drawn core extract
 Status after the signoff run of 2026-12-21 at commit 1dfddb8 (schematic, drawn core extracted): both configurations end SIGNOFF PASS. The model rows are met at typical (interval 11.7 ms at 0.35 V, no rise over the input grid, 97.4 nW) and the energy agreement at every corner. The storage load rows now count the pair's and tail's current through the coil's centre tap, which the sense source of the trigger and gate had left out (note "Burst bench: tail turn-off and the storage it leaves"), and read 7.27, 3.97 and 5.40 (burst bench) and 6.75, 3.75 and 5.11 (charge bench). The full-interval runs of ``make interval`` agree with the model within 3 % (note "Charging interval on transistors"), and show storage closing 13.8 mV above VH on the chain's own recharge at 0.5 V input (note "Closure above the static threshold on the chain's own recharge"), which stands in ``signoff/pending``.
 
 The misses outside CI now carry three or more recorded attempts each. At the passives crossings three changes to the tail's reference and pair start the carrier at ff with resistors and MIM high, but none holds the tail between 0.6 and 1.3 mA at both crossings and the three corners (note "Tail current at the passives crossings"). At the 0.5 V recharge rate a 128 fF capacitor that feeds storage's slope into the threshold comparator closes 2.1 mV above VH on a stand-in without adding load, but the slow burst bench's run is void with it, so it is not in the tree (note "Closure at the 0.5 V recharge rate: attempts"). Those attempts also found two weak points of the burst bench's start, now mended (note "Burst bench: start of the burst run"), and a drift of the trigger's divider in ngspice when a behavioural source reads storage, which stands in ``signoff/pending`` with the CI time, 55 minutes on an idle machine against the aim of 30 (note "Whole bench: run time against the CI budget").
+
+Review of the second landing
+----------------------------
+
+The design that signs off at typical, slow and fast was read again as a designer reads it, and runs on a scratch copy added the kit's skewed corners. M7, M10, M11 and M12 belong to the clock's step and are answered below. The other findings are for the steps that follow, and the table says so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - Model, every corner. The energy per burst takes its end point from the same burst it is compared with, so ``energy_err`` can only fail at a closure some 60 mV off.
+     - high
+     - None yet. It belongs to the keyed mode's step, which gives the model a static VL of its own.
+     - Not covered yet.
+   * - M2
+     - Every CI bench stops within about 1 us of fire, so no CI run sees the trigger re-arm or a second burst.
+     - high
+     - None yet (the burst blocks' step).
+     - Not covered yet; ``make interval`` runs two bursts at typical outside CI.
+   * - M3, M4, M5, M6, M9, M13
+     - The tail rows' windows, the load ratio read from a bench charger, the trigger's isolated wells without junctions, a resistor width the kit can't draw, the three failing crossings, and the late closure on a steady climb.
+     - high and medium
+     - None yet (the burst blocks' step).
+     - The crossings and the closure stand in ``signoff/pending`` with their attempts.
+   * - M7
+     - Timer and phases. The gaps rest on single native leak devices and were never run under mismatch.
+     - medium
+     - The timer bench runs 20 fixed-seed samples at fast and at slow. The first run lost q1 in slow sample 13, because p1 reached its sense threshold only as ck fell, and the sense inverters' pull-downs are now twice as wide (note "Phase sense under mismatch at slow").
+     - Project row ``phase_gap_mc`` (at least 5 % in every sample at fast and slow).
+   * - M8
+     - kp_boost. The m3_2 units sit in a row of their own and the second phase is mirrored in placement only, so the drawn pulse is 13 % under the schematic's and a1 and a2 differ.
+     - medium
+     - None yet (the drawn blocks' step).
+     - Not covered yet.
+   * - M10
+     - The ``ci_time`` row stated 55 to 65 minutes, while the same commit took 15 minutes 28 seconds on an idle machine.
+     - medium
+     - CI is timed with ``time`` over ``.ci/run`` on a clean clone with nothing else running, once on the landed commit and once on the new one, on the same machine, and the README states both.
+     - The README's section on CI time.
+   * - M11
+     - The stretch row ``burst_0v25`` reads 0 and gates nothing, but stood nowhere in the list of unmet figures.
+     - low
+     - It stands in ``signoff/pending`` under a key of the project's own, with its figure.
+     - ``signoff/pending`` (``stretch_burst_0v25``).
+   * - M12
+     - The timer has a stable dead state at fs, and at sf with 0.3 V input kp_phase forms no phases.
+     - high
+     - Not fixed. Eight attempts at a clock for the five process corners are recorded (note "Clock at the skewed process corners"). The best met the gap row at all five corners with 0.3 and 0.5 V input, but it slowed the slow corner's clock by a third or more and lost phase edges in most of the slow mismatch samples, so none is in the tree. The note gives the device limits that a clock for these corners must work around.
+     - ``signoff/range.toml`` runs the timer, cold start and pump at sf, 0 C and fs, 70 C with 0.3 and 0.5 V input in CI, and its five rows stand in ``signoff/pending``.

@@ -113,14 +113,14 @@ xsense_p1_downp p1_down p1 vin vin sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1
 xsense_p1_downn p1_down p1 vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xsense_p1_busyp p1_busy p1_down vin vin sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xsense_p1_busyn p1_busy p1_down vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsense_p1_shortp p1_short p1 vin vin sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ weak pull-down puts the threshold well above VIN/2
-xsense_p1_shortn p1_short p1 vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsense_p1_shortp p1_short p1 vin vin sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pull-down twice its width sets a threshold that a slow p1 edge reaches inside its half period
+xsense_p1_shortn p1_short p1 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsense_p2_downp p2_down p2 vin vin sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xsense_p2_downn p2_down p2 vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xsense_p2_busyp p2_busy p2_down vin vin sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xsense_p2_busyn p2_busy p2_down vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsense_p2_shortp p2_short p2 vin vin sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsense_p2_shortn p2_short p2 vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsense_p2_shortn p2_short p2 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * P1 DRIVER
 xpre_p1p p1_gate p1_drive vin vin sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ under 0.5 us edges on the final gates at typical
