@@ -26,7 +26,7 @@ harvester --10k--> VIN --+-- kp_decap (700 pF)
 
 ## Results
 
-All figures come from the `signoff run` of 2026-12-21 on each configuration at commit 1dfddb8 (`.ci/run` on a clean clone with an empty HOME, fixed seeds). Every block is simulated from its schematic, except the drawn core kp_boost, which every bench simulates from its Magic extraction (capacitance only). The model rows come from the burst model, whose parameters the model bench simulates in the same way at each corner. Typical is tt, 0.35 V, 27 C, slow is ss, 0.3 V, 0 C with resistors and MIM high, and fast is ff, 0.5 V, 70 C with resistors and MIM low. `signoff/boost.toml` and `signoff/kaypul.toml` both end SIGNOFF PASS. The datasheet (`doc/datasheet.md`) gives the figures with their plots.
+All figures come from the `signoff run` of 2026-12-21 on each configuration at commit af237f6 (`.ci/run` on a clean clone with an empty HOME, fixed seeds, nothing else running on the machine). Every block is simulated from its schematic, except the drawn core kp_boost, which every bench simulates from its Magic extraction (capacitance only). The model rows come from the burst model, whose parameters the model bench simulates in the same way at each corner. Typical is tt, 0.35 V, 27 C, slow is ss, 0.3 V, 0 C with resistors and MIM high, and fast is ff, 0.5 V, 70 C with resistors and MIM low. `signoff/boost.toml` and `signoff/kaypul.toml` both end SIGNOFF PASS, and `signoff/range.toml` ends SIGNOFF OPEN with its five rows in `signoff/pending` (see The skewed process corners below). The datasheet (`doc/datasheet.md`) gives the figures with their plots.
 
 | Row | Figure | Limit | Typical | Slow | Fast | Status |
 |---|---|---|---|---|---|---|
@@ -34,29 +34,29 @@ All figures come from the `signoff run` of 2026-12-21 on each configuration at c
 | vst_at_fire | whole.vst_fire | at least 1.0 V | 1.166 V | 1.155 V | 1.149 V | met |
 | osc_start | burst.t_start | at most 100 ns | 29.5 ns | 46.1 ns | 28.5 ns | met |
 | osc_hold | burst.t_hold | at least 200 ns | 457 ns | 420 ns | 423 ns | met |
-| stress_0v5 | whole.v_stress at 0.5 V | at most 1.95 V | 1.37 V | 1.45 V | 1.27 V | met |
+| stress_0v5 | whole.v_stress at 0.5 V | at most 1.95 V | 1.39 V | 1.46 V | 1.27 V | met |
 | mc_fires | whole.fired, 20 samples at slow | at least 1 | | 20 of 20 fire | | met |
 | mc_osc_start | whole.t_start, 20 samples | at most 100 ns | | 33.7 to 69.7 ns | | met |
 | mc_osc_hold | whole.t_hold, 20 samples | at least 200 ns | | 395 to 450 ns | | met |
 | timer_start | timer.start_periods | at most 3 | 0.16 | 0.016 | 1.43 | met |
-| chain_start | coldstart.vst_gain | at least 20 mV | 117 mV | 85.5 mV | 143 mV | met |
+| chain_start | coldstart.vst_gain | at least 20 mV | 117 mV | 86.3 mV | 143 mV | met |
 | chain_start_off | coldstart.gate_max | at most 0.1 V | 0.001 V | 0.0001 V | 0.020 V | met |
 | vst_reach (drawn core) | pump.vst_end | at least 1.0 V | 1.029 V | 1.014 V | 1.064 V | met |
 | interval_0v35 | model.interval at 0.35 V | 5 to 20 ms | 11.7 ms | | | met |
 | interval_monotonic | model.rises, 0.30 to 0.50 V | at most 0 | 0 | | | met |
-| power_0v35 | model.power at 0.35 V | at most 200 nW | 97.4 nW | | | met |
+| power_0v35 | model.power at 0.35 V | at most 200 nW | 97.1 nW | | | met |
 | energy_agreement | model.energy_err | at most 15 % | 0.59 % | 0.23 % | 0.73 % | met |
 | carrier_band (stretch) | burst.f_carrier | 2.400 to 2.4835 GHz | 2.437 GHz | | | met |
-| start_0v25 (stretch) | coldstart.vst_gain at 0.25 V | at least 20 mV | 57.1 mV | | | met |
+| start_0v25 (stretch) | coldstart.vst_gain at 0.25 V | at least 20 mV | 56.5 mV | | | met |
 | burst_0v25 (stretch) | whole.fired at 0.25 V | at least 1 | 0 | | | missed |
 
 The project's own rows:
 
 | Row | Figure | Limit | Typical | Slow | Fast | Status |
 |---|---|---|---|---|---|---|
-| whole_osc_start | whole.t_start | at most 100 ns | 27.2 ns | 41.9 ns | 28.2 ns | met |
-| whole_osc_hold | whole.t_hold | at least 200 ns | 459 ns | 423 ns | 423 ns | met |
-| whole_burst_steps | whole.steps_per_cycle | at least 40 | 46.1 | 48.5 | 43.6 | met |
+| whole_osc_start | whole.t_start | at most 100 ns | 27.2 ns | 41.9 ns | 27.8 ns | met |
+| whole_osc_hold | whole.t_hold | at least 200 ns | 459 ns | 424 ns | 424 ns | met |
+| whole_burst_steps | whole.steps_per_cycle | at least 40 | 46.1 | 48.6 | 43.6 | met |
 | burst_steps | burst.steps_per_cycle | at least 40 | 54.3 | 57.2 | 51.6 | met |
 | closure_at_vh | burst.vst_close_less_vh_mv | -10 to 10 mV | 2.36 mV | -0.95 mV | 2.71 mV | met |
 | tail_ceiling | burst.i_tail_max_ma | at most 1.3 mA | 1.08 mA | 1.09 mA | 1.08 mA | met |
@@ -66,16 +66,17 @@ The project's own rows:
 | charge_vst_fire | charge.vst_fire | at least 1.0 V | 1.167 V | 1.156 V | 1.150 V | met |
 | charge_gate_off | charge.gate_max_pre | at most 0.1 V | 0.001 V | 0.0001 V | 0.021 V | met |
 | charge_load_ratio | charge.charge_ratio | at least 3 | 6.75 | 3.75 | 5.11 | met |
-| chain_start_0v30 | coldstart.vst_gain at 0.30 V | at least 20 mV | 99.3 mV | 85.5 mV | 78.8 mV | met |
+| chain_start_0v30 | coldstart.vst_gain at 0.30 V | at least 20 mV | 99.2 mV | 86.3 mV | 78.9 mV | met |
 | pump_gain_0v30 | pump.dv_cycle_mv at 0.30 V | at least 0.5 mV | 1.99 mV | 1.97 mV | 1.43 mV | met |
 | input_dip | pump.vin_dip_pct | at most 5 % | 3.5 % | 0.6 % | | met |
 | phase_gap | timer.gap_pct | at least 5 % | 13.0 % | 17.2 % | 12.5 % | met |
-| phase_gap_0v30 | timer.gap_pct at 0.30 V | at least 5 % | 13.7 % | 17.2 % | 10.2 % | met |
+| phase_gap_0v30 | timer.gap_pct at 0.30 V | at least 5 % | 12.8 % | 17.2 % | 10.2 % | met |
+| phase_gap_mc | timer.gap_pct, 20 samples at fast and at slow | at least 5 % | | 10.4 to 21.2 % | 9.4 to 14.1 % | met |
 | timer_rate_fast | timer.f_ck_khz at 0.30 and 0.50 V | at most 200 kHz | | | 115 and 176 kHz | met |
 
 Every row of the three corners is met, and so are the model's. The storage load rows divide the charger's current by the whole waiting load of the burst blocks, read with storage held 20 mV under VH, where the trigger waits. That load counts the pair's and tail's current through the coil's centre tap (note "Burst bench: tail turn-off and the storage it leaves"), so the ratios are 3.97 and 3.75 at slow. Under mismatch the trigger's VH spans 1.129 to 1.173 V over the 20 slow samples.
 
-The crossings, run once outside CI, are in the note "Crossings of the specification's ranges". At ff, 70 C, 0.3 V the burst blocks' load exceeds the chain's current, at ff with resistors and MIM high the carrier does not start, and at ss with them low the tail peaks at 1.40 mA. On the chain's own recharge at 0.5 V input storage closes 13.8 mV above VH, against the plan's 10 mV. Each of these misses has three or more recorded attempts (notes "Tail current at the passives crossings", "Closure at the 0.5 V recharge rate: attempts" and "Burst: tail bias during the droop"), and the best of them stand beside each row in `signoff/pending`. That list also holds a drift of the trigger's divider in ngspice when a behavioural source reads storage, and the CI time. The burst bench's start, which two netlists of those attempts showed to be fragile, is mended (note "Burst bench: start of the burst run").
+The crossings, run once outside CI, are in the note "Crossings of the specification's ranges". At ff, 70 C, 0.3 V the burst blocks' load exceeds the chain's current, at ff with resistors and MIM high the carrier does not start, and at ss with them low the tail peaks at 1.40 mA. On the chain's own recharge at 0.5 V input storage closes 13.8 mV above VH, against the plan's 10 mV. Each of these misses has three or more recorded attempts (notes "Tail current at the passives crossings", "Closure at the 0.5 V recharge rate: attempts" and "Burst: tail bias during the droop"), and the best of them stand beside each row in `signoff/pending`. That list also holds a drift of the trigger's divider in ngspice when a behavioural source reads storage, and two findings on the whole bench (its threshold search at fast and the device stress at the flip, third round of the note "Whole bench: run time against the CI budget"). The burst bench's start, which two netlists of those attempts showed to be fragile, is mended (note "Burst bench: start of the burst run").
 
 The model agrees with the full charging interval on transistors (`make interval`, typical, outside CI) within 3 %:
 
@@ -85,9 +86,25 @@ The model agrees with the full charging interval on transistors (`make interval`
 | 0.35 V | 12.05 ms | 11.71 ms | 96.3 nW | 97.4 nW | 0.474 nJ | 0.469 nJ |
 | 0.50 V | 6.40 ms | 6.18 ms | 238.8 nW | 240.6 nW | 0.479 nJ | 0.469 nJ |
 
-The clean-clone `.ci/run` of commit 1dfddb8 took 65 minutes on 8 cores (428 CPU minutes), with three other simulations on the machine for its first 15 minutes, and that of commit f49a197, which ran the burst bench's earlier start, 67 minutes (435 CPU minutes) with up to two others for its first half hour. An earlier run of the same blocks on an idle machine took 55 minutes (384 CPU minutes). CI aims at 30 minutes and does not meet that. The whole bench's 27 runs take most of it, because each integrates its burst at about 9 ps steps with every block in the circuit, and the model bench adds about 20 CPU minutes a corner. Nine attempts at a cheaper whole-chain run are in the note "Whole bench: run time against the CI budget".
+### The skewed process corners
 
-Other figures of the same run: the timer runs at 15.6 kHz at typical and 0.35 V, the whole chain's carrier is 2.430 GHz at typical (2.314 GHz at slow, 2.557 GHz at fast), and the drawn core covers 20,900 um2. The input dips 3.0 % at the clock edges in the whole chain at typical.
+`signoff/range.toml` runs the timer, the cold start and the pump at the kit's sf and fs process corners, where the lvt PMOS and NMOS move in opposite directions, each at the temperature that stresses the clock most (sf at 0 C, fs at 70 C) with 0.3 and 0.5 V input. The clock does not work there yet. At fs the timer's ramp precharge leaks more than its native ramp current, so the timer completes no cycle, and at sf with 0.3 V input the phase pre-drivers' native pull-downs hold p1 near 0.1 V, so no boost pulse forms. All five rows stand in `signoff/pending`:
+
+| Row | Figure | Limit | sf, 0 C, 0.3 V | sf, 0 C, 0.5 V | fs, 70 C, 0.3 V | fs, 70 C, 0.5 V |
+|---|---|---|---|---|---|---|
+| range_timer_start | timer.start_periods | at most 3 | 0.039 | 0.19 | no cycle | no cycle |
+| range_phase_gap | timer.gap_pct | at least 5 % | no phases | 11.8 % | no cycle | no cycle |
+| range_timer_rate | timer.f_ck_khz | at most 200 kHz | 1.27 kHz | 13.4 kHz | no cycle | no cycle |
+| range_chain_start_0v30 | coldstart.vst_gain | at least 20 mV | 0.06 mV | | no cycle | |
+| range_pump_gain_0v30 | pump.dv_cycle_mv | at least 0.5 mV | -0.002 mV | | no cycle | |
+
+Eight attempts at a timer and phases for all five process corners are recorded in the note "Clock at the skewed process corners". The best of them met the phase gap at all five corners with 0.3 and 0.5 V input, but it slowed the slow corner's clock by a third or more, which cuts the chain's current against the trigger's load, and it lost phase edges in most of the slow mismatch samples, so none is in the tree. The note gives the device figures that bound such a clock. The timer bench's 20 mismatch samples at fast and at slow (row `phase_gap_mc`) lost q1 in one slow sample of the landed kp_phase, which is mended (note "Phase sense under mismatch at slow").
+
+### CI time
+
+The clean-clone `.ci/run` of commit af237f6 took 19 minutes 58 seconds and 137 CPU minutes (user plus system) on this 8-core machine with nothing else running. The landed commit 60ef68e took 25 minutes 49 seconds and 177 CPU minutes there on the same day, also alone. The range configuration and the timer's mismatch samples add about 8 CPU minutes, and the whole bench now integrates the stretch before the flip once and ends a run that cannot fire early, which saves more than that (third round of the note "Whole bench: run time against the CI budget"). Other machines and loads have taken up to four times as long for the same CI.
+
+Other figures of the same run: the timer runs at 15.6 kHz at typical and 0.35 V, the whole chain's carrier is 2.431 GHz at typical (2.313 GHz at slow, 2.557 GHz at fast), and the drawn core covers 20,900 um2. The input dips 3.0 % at the clock edges in the whole chain at typical. The timer rate and the model's interval move with temperature: at typical and 0.35 V input the timer runs at 4.57, 15.6 and 66.6 kHz at 0, 27 and 70 C, and the interval is 39.5, 11.7 and 3.15 ms (note "Timer rate and burst interval against temperature", `make temperature`, model).
 
 ## Commands
 
@@ -97,6 +114,7 @@ make test     # the tests of our scripts and of the model
 make check    # the tests, the drawn core, then signoff run on each configuration in signoff/
 make layout   # the drawn core alone, build/layout/kp_boost.gds
 make interval # full charging intervals on transistors at typical, outside CI, and their note
+make temperature # timer rate, interval and input power at 0, 27 and 70 C at typical, outside CI, and their note
 make plots    # the datasheet's plots from the runs under build/
 ```
 
@@ -124,17 +142,17 @@ Block ports are those of the plan, with one change: kp_bootdrv also gives the in
 
 | Bench | Deck | What it runs |
 |---|---|---|
-| whole | benches/whole.sp | whole chain: threshold bisection, a pumping record from 2 mV below the threshold with the latch set low, and the burst record at about 9 ps steps |
+| whole | benches/whole.sp | whole chain: threshold bisection, then one run from 2 mV below the threshold with the latch set low that writes the pumping record at the flip and goes on through the burst at about 9 ps steps |
 | burst | benches/burst.sp | storage, Schmitt trigger, gate, oscillator and coil, preset 20 mV below VH with the latch low and charged at the chain's rate by a leakage-based charger |
 | charge | benches/charge.sp | the burst blocks charged from empty storage by the same charger until they fire |
 | coldstart | benches/coldstart.sp | whole chain from empty storage for 20 timer periods |
-| timer | benches/timer.sp | timer and phases from power-up, run length from a measured period |
+| timer | benches/timer.sp | timer and phases from power-up, run length from a measured period, with 20 mismatch samples at fast and at slow |
 | pump | benches/pump.sp | the chain's own timer and phases driving the drawn core and the core multiplier, storage preset at 0.99 V, 20 counted timer periods, then the current into 1.25 V |
 | model | model/bench.py | command bench: charge into storage and energy at the input pin per timer cycle, storage held at 0.60 to 1.30 V, for inputs of 0.30 to 0.50 V (benches/model_charge.sp), one burst (benches/burst.sp) and the storage capacitance (benches/model_storage.sp), then the burst model |
 | interval | benches/interval.sp | whole chain from 2 mV under VH through two bursts and the full recharge between them, at typical for 0.30, 0.35 and 0.50 V input, outside CI (`make interval`) |
 | devices | benches/devices.sp | on and off current of each device flavour at 0.3 V |
 
-Figures that the benches take from waveforms come from two scripts of ours, each with its own tests under `tests/`: `tools/vstress.py` gives the largest voltage across any terminal pair of any kit device (bulk included), and `tools/burstmeas.py` gives fired, the oscillation start, hold, carrier and the time points per carrier period. `tools/opcheck.py` voids a run whose operating point fell back to a transient one. The planted faults are patches under `tests/faults/`, entered as `[[fault]]` in the configurations. The crossings of the specification's ranges were run once outside CI with `doc/crossings/crossings.toml` (see the note "Crossings of the specification's ranges").
+Figures that the benches take from waveforms come from two scripts of ours, each with its own tests under `tests/`: `tools/vstress.py` gives the largest voltage across any terminal pair of any kit device (bulk included), and `tools/burstmeas.py` gives fired, the oscillation start, hold, carrier and the time points per carrier period. `tools/opcheck.py` voids a run whose operating point fell back to a transient one. The planted faults are patches under `tests/faults/`, entered as `[[fault]]` in the configurations. `signoff/range.toml` runs the timer, cold start and pump benches at the sf and fs process corners. The crossings of the specification's ranges were run once outside CI with `doc/crossings/crossings.toml` (see the note "Crossings of the specification's ranges").
 
 ## Departures from the plan
 
@@ -143,9 +161,8 @@ Figures that the benches take from waveforms come from two scripts of ours, each
 - The pre-boost refills each stack top through an lvt PMOS gated from its own stack, not through NMOS gated by the other phase's pulse, because that pulse never formed at the fast corner with a low input (note "Boost start at low input").
 - The flying capacitors of kp_core are 15 pF, not 10 pF, and kp_decap is 700 pF, not 500 pF. At ff, 70 C and 0.3 V input the chain's reach is so close to VH that its current there rests on the flying capacitors alone, and the larger decap holds the larger transfers to the input dip's budget (notes "Core current at ff, 70 C and 0.3 V input" and "Input dip at the transfers").
 - The Schmitt trigger has two comparators on its one reference and divider: a large one sets the latch at VH, because an offset there appears 14/3 times larger at VH, and a small one clears it at VL quickly (note "Schmitt trigger: threshold spread under mismatch").
-- A whole-chain run takes 8 to 11 CPU minutes, not the plan's 3, because the burst is integrated at about 9 ps steps with every block in the circuit and the pumping stretch before the flip at 100 ns steps (note "Whole bench at 0.5 V input: burst record ends on the sink").
 - The model bench's charge runs hold storage with a bench source at eight levels and integrate with Gear's method, because with the trapezoidal rule the core's well capacitance between the held storage and ground rang and corrupted the charge per cycle (note "Model charge bench: ringing in the held storage"). Each level settles for four and a half timer cycles, so a run is 60 cycles and not the 45 first budgeted.
-- The model bench takes about 20 CPU minutes a corner against the plan's 10 at typical and 2 elsewhere, because every corner simulates the full input grid and one burst.
+- The model bench takes about 9 CPU minutes a corner on this machine (26 for the three temperatures of `make temperature`) against the plan's 10 at typical and 2 elsewhere, because every corner simulates the full input grid and one burst.
 
 ## Model
 
@@ -155,5 +172,5 @@ The burst model (`model/kaypul_model.py`) charges storage from V_end to VH with 
 
 - `doc/datasheet.md`: pins, operating conditions, the figures at the three corners and under mismatch, the plots, and the departures from the original design.
 
-- `doc/design_review.rst`: the findings of the plan's reviews and of the first landing's review, and what covers each.
+- `doc/design_review.rst`: the findings of the plan's reviews and of the reviews of the first and second landings, and what covers each.
 - `doc/notes/`: one note per design failure met, with its cause and fix, the device table at 0.3 V, and the crossing runs.

@@ -33,7 +33,29 @@ harvester --10k--> vin --+-- kp_decap (700 pF)
 | Junction temperature | 0 C | 27 C | 70 C |
 | Process | ss, resistors and MIM high | tt | ff, resistors and MIM low |
 
-The three corners of the sign-off are typical (tt, 0.35 V, 27 C), slow (ss, 0.30 V, 0 C, resistors and MIM high) and fast (ff, 0.50 V, 70 C, resistors and MIM low). Mismatch is run in 20 fixed-seed samples at slow.
+The three corners of the sign-off are typical (tt, 0.35 V, 27 C), slow (ss, 0.30 V, 0 C, resistors and MIM high) and fast (ff, 0.50 V, 70 C, resistors and MIM low). Mismatch is run in 20 fixed-seed samples at slow, and for the timer and phases also at fast.
+
+The kit has five process corners: tt, ss and ff, and the skewed sf and fs, where the lvt NMOS and PMOS move in opposite directions (in this kit sf has the faster NMOS and the slower PMOS). CI runs the clock and the chain's start at sf, 0 C and fs, 70 C as well, each with 0.3 and 0.5 V input. KAYPUL does not yet work there: at fs the timer completes no cycle, and at sf with 0.3 V input the phases do not form, so no boost pulse reaches the multiplier (note "Clock at the skewed process corners"). At sf with 0.5 V input the clock and phases work.
+
+Timer rate at each process corner (schematic, timer bench, except where the model bench's charge runs are named):
+
+| Process | Temperature | 0.30 V input | 0.35 V input | 0.50 V input |
+|---|---|---|---|---|
+| tt | 27 C | 12.3 kHz (model bench) | 15.6 kHz | 14.9 kHz (model bench) |
+| ss | 0 C | 0.89 kHz | | 1.12 kHz (model bench) |
+| ff | 70 C | 115 kHz | | 176 kHz |
+| sf | 0 C | 1.27 kHz, no phases | | 13.4 kHz |
+| fs | 70 C | no cycle | | no cycle |
+
+The timer rests on subthreshold leakage, so its rate, and with it the interval, moves with temperature. At typical and 0.35 V input (model, with parameters simulated from the schematics and the extracted core, `make temperature`, note "Timer rate and burst interval against temperature"):
+
+| Temperature | Timer rate | Interval | Input power |
+|---|---|---|---|
+| 0 C | 4.57 kHz | 39.5 ms | 28.9 nW |
+| 27 C | 15.6 kHz | 11.7 ms | 97.1 nW |
+| 70 C | 66.6 kHz | 3.15 ms | 400 nW |
+
+The specification binds the interval and the power at 27 C only.
 
 ## Operation
 
@@ -43,13 +65,13 @@ kp_schmitt takes VH and VL from one reference through a matched divider. A large
 
 ## Figures
 
-The figures below come from the sign-off run of 2026-12-21 at commit 1dfddb8 (`.ci/run` on a clean clone, fixed seeds), which ends SIGNOFF PASS on both configurations. Every block is simulated from its schematic and the drawn core kp_boost from its extraction (capacitance only), which the Source column calls "schematic, extracted core". Model figures come from the burst model, whose parameters the model bench simulates in the same way at each corner. Mismatch is 20 samples at slow, and the mismatch column gives their least and greatest values.
+The figures below come from the sign-off run of 2026-12-21 at commit af237f6 (`.ci/run` on a clean clone, fixed seeds), which ends SIGNOFF PASS on the two sign-off configurations and SIGNOFF OPEN on the range configuration. Every block is simulated from its schematic and the drawn core kp_boost from its extraction (capacitance only), which the Source column calls "schematic, extracted core". Model figures come from the burst model, whose parameters the model bench simulates in the same way at each corner. Mismatch is 20 samples at slow, and the mismatch column gives their least and greatest values.
 
 | Figure | Bench | Source | Slow | Typical | Fast | Mismatch (slow) | Limit |
 |---|---|---|---|---|---|---|---|
 | Burst interval at 0.35 V | model | model | 168 ms | 11.7 ms | 1.73 ms | | 5 to 20 ms at typical |
 | Burst interval at 0.30 / 0.50 V | model | model | 336 / 85.8 ms | 23.1 / 6.18 ms | 6.53 / 0.683 ms | | falls with input at typical |
-| Average input power at 0.35 V | model | model | 8.2 nW | 97.4 nW | 855 nW | | at most 200 nW at typical |
+| Average input power at 0.35 V | model | model | 8.2 nW | 97.1 nW | 854 nW | | at most 200 nW at typical |
 | Energy per burst | model | model | 0.543 nJ | 0.469 nJ | 0.403 nJ | | |
 | Energy per burst, model against transistors | model | model and schematic | 0.23 % | 0.59 % | 0.73 % | | at most 15 % |
 | Storage capacitance | model | schematic | 1122 pF | 1000 pF | 884 pF | | |
@@ -68,8 +90,8 @@ The figures below come from the sign-off run of 2026-12-21 at commit 1dfddb8 (`.
 | Tail current over the hold | burst | schematic | 0.75 to 1.09 mA | 0.73 to 1.08 mA | 0.80 to 1.08 mA | | 0.6 to 1.3 mA |
 | Waiting load of the burst blocks near VH | burst | schematic | 0.247 nA | 2.57 nA | 87.2 nA | | |
 | Charger current over waiting load | burst | schematic | 3.97 | 7.27 | 5.40 | | at least 3 |
-| Largest terminal voltage at 0.5 V input | whole | schematic, extracted core | 1.45 V | 1.37 V | 1.27 V | | at most 1.95 V |
-| Storage rise in the first 20 timer periods | coldstart | schematic, extracted core | 85.5 mV | 117 mV | 143 mV | | at least 20 mV |
+| Largest terminal voltage at 0.5 V input | whole | schematic, extracted core | 1.46 V | 1.39 V | 1.27 V | | at most 1.95 V |
+| Storage rise in the first 20 timer periods | coldstart | schematic, extracted core | 86.3 mV | 117 mV | 143 mV | | at least 20 mV |
 | Storage after 20 periods from 0.99 V | pump | schematic, extracted core | 1.014 V | 1.029 V | 1.064 V | | at least 1.0 V |
 | Input dip at the clock edges | pump | schematic, extracted core | 0.6 % | 3.5 % | | | at most 5 % |
 
@@ -132,6 +154,7 @@ These stand in `signoff/pending` and are printed by CI.
 | ss, 0 C, 0.3 V with resistors and MIM low | the tail peaks at 1.40 mA against the 1.3 mA ceiling. The best attempt holds it to 1.12 mA, but its floor reads 0.590 mA |
 | Closure on the chain's own recharge at 0.5 V | storage closes 13.8 mV above VH against the plan's 10 mV. The best of three attempts, a slope capacitor into the comparator, closes 2.1 mV above VH on a stand-in but is not in the tree (note "Closure at the 0.5 V recharge rate: attempts") |
 | Behavioural source on storage | a source that reads storage pulls the trigger's divider nodes off their share in ngspice, by under 0.1 mV in the burst bench from its former 2 mV preset. It was not rerun at the bench's present 20 mV preset, and it was not measured in the other benches |
-| CI time | see below |
+| Skewed process corners | at fs, 70 C the timer completes no cycle and at sf, 0 C with 0.3 V input no phase forms; eight attempts are recorded (note "Clock at the skewed process corners") |
+| Whole bench | its threshold search at fast lands about 20 mV under the static threshold, and the device stress at the flip comes from a node that rings; neither has been mended |
 
-The stretch row burst_0v25 is missed: at 0.25 V input the chain does not raise storage from just under VH to the threshold within the whole bench's run. CI takes 55 minutes on 8 cores on an idle machine (65 minutes for the run above, which shared the machine for its first 15 minutes) against an aim of 30, and that stands in `signoff/pending` too.
+The stretch row burst_0v25 is missed: at 0.25 V input storage falls from just under VH, because near VH the chain delivers less than the burst blocks draw, and it stands in `signoff/pending` too.
