@@ -220,5 +220,5 @@ The design that signs off at typical, slow and fast was read again as a designer
    * - M12
      - The timer has a stable dead state at fs, and at sf with 0.3 V input kp_phase forms no phases.
      - high
-     - Not fixed. Eight attempts at a clock for the five process corners are recorded (note "Clock at the skewed process corners"). The best met the gap row at all five corners with 0.3 and 0.5 V input, but it slowed the slow corner's clock by a third or more and lost phase edges in most of the slow mismatch samples, so none is in the tree. The note gives the device limits that a clock for these corners must work around.
+     - Not fixed. Eight attempts at a clock for the five process corners are recorded (note "Clock at the skewed process corners"). The best met the gap row at all five corners with 0.3 and 0.5 V input, but it slowed the slow corner's clock by a third or more and lost phase edges in most of the slow mismatch samples, so none is in the tree. The note gives the device limits that a clock for these corners must work around. No planted fault for a new timer is added, because no new timer is in the tree; the logic fault on kp_phase's decode keeps its row, and its patch still applies to kp_phase with the wider sense pull-downs (caught in the CI run of af237f6).
      - ``signoff/range.toml`` runs the timer, cold start and pump at sf, 0 C and fs, 70 C with 0.3 and 0.5 V input in CI, and its five rows stand in ``signoff/pending``.
