@@ -228,9 +228,13 @@ def read_runs(folder, temperatures):
 
 # NOTE
 
+def joined(words):
+    """'a', 'a and b' or 'a, b and c'."""
+    return words[0] if len(words) == 1 else ", ".join(words[:-1]) + " and " + words[-1]
+
+
 def listing(paths):
-    quoted = [f"`{path}`" for path in paths]
-    return quoted[0] if len(quoted) == 1 else ", ".join(quoted[:-1]) + " and " + quoted[-1]
+    return joined([f"`{path}`" for path in paths])
 
 
 def tree_words(state, now):
@@ -252,8 +256,7 @@ def tree_words(state, now):
 
 
 def temperatures_words(rows):
-    names = [f"{row['temperature']:g}" for row in rows]
-    return (names[0] if len(names) == 1 else ", ".join(names[:-1]) + " and " + names[-1]) + " C"
+    return joined([f"{row['temperature']:g}" for row in rows]) + " C"
 
 
 def table(rows):
