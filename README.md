@@ -96,7 +96,7 @@ The model agrees with the full charging interval on transistors (`make interval`
 | range_phase_gap | timer.gap_pct | at least 5 % | no phases | 11.8 % | no cycle | no cycle |
 | range_timer_rate | timer.f_ck_khz | at most 200 kHz | 1.27 kHz | 13.4 kHz | no cycle | no cycle |
 | range_chain_start_0v30 | coldstart.vst_gain | at least 20 mV | 0.06 mV | | no cycle | |
-| range_pump_gain_0v30 | pump.dv_cycle_mv | at least 0.5 mV | -0.002 mV | | no cycle | |
+| range_pump_gain_0v30 | pump.dv_cycle_mv | at least 0.5 mV | no value (no boost edges; the bench prints -0.002 mV) | | no cycle | |
 
 Eight attempts at a timer and phases for all five process corners are recorded in the note "Clock at the skewed process corners". The best of them met the phase gap at all five corners with 0.3 and 0.5 V input, but it slowed the slow corner's clock by a third or more, which cuts the chain's current against the trigger's load, and it lost phase edges in most of the slow mismatch samples, so none is in the tree. The note gives the device figures that bound such a clock. The timer bench's 20 mismatch samples at fast and at slow (row `phase_gap_mc`) lost q1 in one slow sample of the landed kp_phase, which is mended (note "Phase sense under mismatch at slow").
 
