@@ -166,7 +166,7 @@ Status after an earlier signoff run of 2026-12-21 (schematic, drawn core extract
 
 Status after the signoff run of 2026-12-21 at commit 1dfddb8 (schematic, drawn core extracted): both configurations end SIGNOFF PASS. The model rows are met at typical (interval 11.7 ms at 0.35 V, no rise over the input grid, 97.4 nW) and the energy agreement at every corner. The storage load rows now count the pair's and tail's current through the coil's centre tap, which the sense source of the trigger and gate had left out (note "Burst bench: tail turn-off and the storage it leaves"), and read 7.27, 3.97 and 5.40 (burst bench) and 6.75, 3.75 and 5.11 (charge bench). The full-interval runs of ``make interval`` agree with the model within 3 % (note "Charging interval on transistors"), and show storage closing 13.8 mV above VH on the chain's own recharge at 0.5 V input (note "Closure above the static threshold on the chain's own recharge"), which stands in ``signoff/pending``.
 
-The misses outside CI now carry three or more recorded attempts each. At the passives crossings three changes to the tail's reference and pair start the carrier at ff with resistors and MIM high, but none holds the tail between 0.6 and 1.3 mA at both crossings and the three corners (note "Tail current at the passives crossings"). At the 0.5 V recharge rate a 128 fF capacitor that feeds storage's slope into the threshold comparator closes 2.1 mV above VH on a stand-in without adding load, but the slow burst bench's run is void with it, so it is not in the tree (note "Closure at the 0.5 V recharge rate: attempts"). Those attempts also found two weak points of the burst bench's start, now mended (note "Burst bench: start of the burst run"), and a drift of the trigger's divider in ngspice when a behavioural source reads storage, which stands in ``signoff/pending`` with the CI time, 55 minutes on an idle machine against the aim of 30 (note "Whole bench: run time against the CI budget").
+The misses outside CI now carry three or more recorded attempts each. At the passives crossings three changes to the tail's reference and pair start the carrier at ff with resistors and MIM high, but none holds the tail between 0.6 and 1.3 mA at both crossings and the three corners (note "Tail current at the passives crossings"). At the 0.5 V recharge rate a 128 fF capacitor that feeds storage's slope into the threshold comparator closes 2.1 mV above VH on a stand-in without adding load, but the slow burst bench's run is void with it, so it is not in the tree (note "Closure at the 0.5 V recharge rate: attempts"). Those attempts also found two weak points of the burst bench's start, now mended (note "Burst bench: start of the burst run"), and a drift of the trigger's divider in ngspice (cause in M14), which stands in ``signoff/pending`` with the CI time, 55 minutes on an idle machine against the aim of 30 (note "Whole bench: run time against the CI budget").
 
 Review of the second landing
 ----------------------------
@@ -222,3 +222,8 @@ The design that signs off at typical, slow and fast was read again as a designer
      - high
      - Not fixed. Eight attempts at a clock for the five process corners are recorded (note "Clock at the skewed process corners"). The best met the gap row at all five corners with 0.3 and 0.5 V input, but it slowed the slow corner's clock by a third or more and lost phase edges in most of the slow mismatch samples, so none is in the tree. The note gives the device limits that a clock for these corners must work around. No planted fault for a new timer is added, because no new timer is in the tree; the logic fault on kp_phase's decode keeps its row, and its patch still applies to kp_phase with the wider sense pull-downs (caught in the CI run of af237f6).
      - ``signoff/range.toml`` runs the timer, cold start and pump at sf, 0 C and fs, 70 C with 0.3 and 0.5 V input in CI, and its five rows stand in ``signoff/pending``.
+   * - M14
+     - Trigger's divider drifts in ngspice; put down to a behavioural source.
+     - low
+     - None in the circuit. Cause: a source-stepping operating point leaves about gmin on every node. Solve it at 0 V input.
+     - ``signoff/pending`` (``source_stepping_drift``).

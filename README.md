@@ -76,7 +76,7 @@ The project's own rows:
 
 Every row of the three corners is met, and so are the model's. The storage load rows divide the charger's current by the whole waiting load of the burst blocks, read with storage held 20 mV under VH, where the trigger waits. That load counts the pair's and tail's current through the coil's centre tap (note "Burst bench: tail turn-off and the storage it leaves"), so the ratios are 3.97 and 3.75 at slow. Under mismatch the trigger's VH spans 1.129 to 1.173 V over the 20 slow samples.
 
-The crossings, run once outside CI, are in the note "Crossings of the specification's ranges". At ff, 70 C, 0.3 V the burst blocks' load exceeds the chain's current, at ff with resistors and MIM high the carrier does not start, and at ss with them low the tail peaks at 1.40 mA. On the chain's own recharge at 0.5 V input storage closes 13.8 mV above VH, against the plan's 10 mV. Each of these misses has three or more recorded attempts (notes "Tail current at the passives crossings", "Closure at the 0.5 V recharge rate: attempts" and "Burst: tail bias during the droop"), and the best of them stand beside each row in `signoff/pending`. That list also holds a drift of the trigger's divider in ngspice when a behavioural source reads storage, and two findings on the whole bench (its threshold search at fast and the device stress at the flip, third round of the note "Whole bench: run time against the CI budget"). The burst bench's start, which two netlists of those attempts showed to be fragile, is mended (note "Burst bench: start of the burst run").
+The crossings, run once outside CI, are in the note "Crossings of the specification's ranges". At ff, 70 C, 0.3 V the burst blocks' load exceeds the chain's current, at ff with resistors and MIM high the carrier does not start, and at ss with them low the tail peaks at 1.40 mA. On the chain's own recharge at 0.5 V input storage closes 13.8 mV above VH, against the plan's 10 mV. Each of these misses has three or more recorded attempts (notes "Tail current at the passives crossings", "Closure at the 0.5 V recharge rate: attempts" and "Burst: tail bias during the droop"), and the best of them stand beside each row in `signoff/pending`. That list also holds two findings on the whole bench (its threshold search at fast and the device stress at the flip, third round of the note "Whole bench: run time against the CI budget"), and a drift of the trigger's divider in ngspice after an operating point found by source stepping: the transient then keeps about gmin from every node to ground, which the divider's 30 pA at slow can't carry, so VH rises. Finding the operating point at 0 V input and ramping the cell up afterwards avoids it. In the logs of the clean-clone CI run of 633688c, one of 526 operating points came from source stepping, the last step of the whole bench's threshold search in slow mismatch sample 8, and that step fired. The interval bench and the crossing runs, outside CI, were not checked. The burst bench's start, which two netlists of those attempts showed to be fragile, is mended (note "Burst bench: start of the burst run").
 
 The model agrees with the full charging interval on transistors (`make interval`, typical, outside CI) within 3 %:
 

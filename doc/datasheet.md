@@ -33,7 +33,7 @@ harvester --10k--> vin --+-- kp_decap (700 pF)
 | Junction temperature | 0 C | 27 C | 70 C |
 | Process | ss, resistors and MIM high | tt | ff, resistors and MIM low |
 
-The three corners of the sign-off are typical (tt, 0.35 V, 27 C), slow (ss, 0.30 V, 0 C, resistors and MIM high) and fast (ff, 0.50 V, 70 C, resistors and MIM low). Mismatch is run in 20 fixed-seed samples at slow, and for the timer and phases also at fast.
+The three corners of the sign-off are typical (tt, 0.35 V, 27 C), slow (ss, 0.30 V, 0 C, resistors and MIM high) and fast (ff, 0.50 V, 70 C, resistors and MIM low). Mismatch is run in 20 fixed-seed samples at slow, and for the timer and phases also at fast. To simulate KAYPUL, find the operating point at 0 V input and ramp the cell up afterwards, as the benches here that run the multiplier do, so that ngspice does not fall back to source stepping (Open items).
 
 The kit has five process corners: tt, ss and ff, and the skewed sf and fs, where the lvt NMOS and PMOS move in opposite directions (in this kit sf has the faster NMOS and the slower PMOS). CI runs the clock and the chain's start at sf, 0 C and fs, 70 C as well, each with 0.3 and 0.5 V input. KAYPUL does not yet work there: at fs the timer completes no cycle, and at sf with 0.3 V input the phases do not form, so no boost pulse reaches the multiplier (note "Clock at the skewed process corners"). At sf with 0.5 V input the clock and phases work.
 
@@ -153,7 +153,7 @@ These stand in `signoff/pending` and are printed by CI.
 | ff, 70 C, 0.5 V with resistors and MIM high | the tail carries 0.72 mA and the carrier does not start. Three attempts on the tail start it there but miss elsewhere (note "Tail current at the passives crossings") |
 | ss, 0 C, 0.3 V with resistors and MIM low | the tail peaks at 1.40 mA against the 1.3 mA ceiling. The best attempt holds it to 1.12 mA, but its floor reads 0.590 mA |
 | Closure on the chain's own recharge at 0.5 V | storage closes 13.8 mV above VH against the plan's 10 mV. The best of three attempts, a slope capacitor into the comparator, closes 2.1 mV above VH on a stand-in but is not in the tree (note "Closure at the 0.5 V recharge rate: attempts") |
-| Behavioural source on storage | a source that reads storage pulls the trigger's divider nodes off their share in ngspice, by under 0.1 mV in the burst bench from its former 2 mV preset. It was not rerun at the bench's present 20 mV preset, and it was not measured in the other benches |
+| Operating point by source stepping | when ngspice finds the operating point by source stepping, the transient keeps about gmin from every node to ground. The trigger's divider runs on about 30 pA at slow and sags under it, so VH rises and at slow the trigger can fail to fire. A behavioural source that reads storage does not cause it. In the CI run of 633688c one operating point came from source stepping, the last step of the whole bench's threshold search in one slow mismatch sample, and it fired (`signoff/pending`) |
 | Skewed process corners | at fs, 70 C the timer completes no cycle and at sf, 0 C with 0.3 V input no phase forms; eight attempts are recorded (note "Clock at the skewed process corners") |
 | Whole bench | its threshold search at fast lands about 20 mV under the static threshold, and the device stress at the flip comes from a node that rings; neither has been mended |
 

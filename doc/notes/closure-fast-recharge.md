@@ -27,11 +27,20 @@ The preset matters, because both the divider and the comparator take hundreds of
 
 The kept settings give +14.5 mV at 89 mV/ms and +6.2 mV at 31 mV/ms, against +13.8 mV and +7.2 mV in the interval bench at 0.50 and 0.35 V input. The last row repeats the burst bench's own conditions with a plain source and agrees with its +1.62 mV.
 
-## B source reading storage
+## Divider drift after a source-stepping operating point
 
-With the B-source charger the closure kept growing with the preset, to +23.5 mV from 100 mV under VH. This is a simulator effect, not the trigger. In short runs of the stand-in without the probe's climb, any B source that reads v(vst) pulled the divider's middle nodes off their share (n7 5.6 mV under half of storage within 100 us) and let n3 fall behind its share at 2.8 mV/ms. It did so even with a plain source charging storage and a second B source that only drove a 1 Ohm dummy load from v(vst). A plain current source, 6.29 MOhm from a 1.75 V source, or an ideal voltage ramp showed none of it. reltol = 1e-5, steps from 0.1 to 2 us, gear integration and a run without `ngbehavior=hsa` changed nothing. We have not found the cause.
+When ngspice finds the operating point by source stepping, the transient keeps about gmin from every node to ground, and the trigger's divider, which runs on about 30 pA at slow, sags under it, so VH rises; a behavioural source that reads storage does not cause it.
 
-The burst and charge benches' chargers read v(vst), and so do bpeak and bsink in the interval bench and bsink in the whole bench. In the burst bench, with its 2 mV preset, the effect is under 0.1 mV (last row above). The interval bench's +13.8 mV was not checked for it.
+With the B-source charger the closure kept growing with the preset, to +23.5 mV from 100 mV under VH. In short runs of the stand-in without the probe's climb, the runs with a B source that read v(vst) pulled the divider's middle nodes off their share (n7 5.6 mV under half of storage within 100 us) and let n3 fall behind its share at 2.8 mV/ms. They did so even with a plain source charging storage and a second B source that only drove a 1 Ohm dummy load from v(vst). A plain current source, 6.29 MOhm from a 1.75 V source, or an ideal voltage ramp showed none of it. reltol = 1e-5, steps from 0.1 to 2 us, gear integration and a run without `ngbehavior=hsa` changed nothing. We put the drift down to the B source then. The stand-in's logs were not kept, so which of its runs found their operating point by source stepping is not known.
+
+The cause was found later, in runs outside this tree (ngspice 45 with default options, schematic blocks with the extracted kp_boost), reported with the request to correct these documents and not repeated here:
+
+- The whole chain at slow (ss, 0.3 V input, 0 C, resistors and MIM high), storage preset to 1.14 V with the latch waiting and the cell live from the operating point on, failed dynamic and true gmin stepping and was solved by source stepping. n7 fell 21 mV under half of storage within 100 us and 49 mV within 1 ms, n3 fell about 1 mV/ms under 3/14 of storage, and storage did not close in 70 ms, although it passed the static VH at about 20 ms. At typical the same preset left n3 4.6 mV under its share 2 ms in.
+- The trigger alone, with storage on a DC current source and no behavioural source, drifted by the same amounts when its operating point was forced to source stepping (`.option noopiter gminsteps=0`), and not with gmin at 1e-15 or when gmin stepping converged. A B source that read storage into a 1 Ohm load left the divider exact when the operating point came from gmin stepping.
+- `.option rshunt=1e12`, 1 pS from every node to ground, sagged n3 by 68 mV from a correct operating point. reltol 1e-5, KLU, Gear integration and abstol 1e-15 changed nothing.
+- With the operating point found at 0 V input and the cell ramped up over 5 us afterwards, as the whole and interval benches do, the same slow case closed at 19.3 ms with storage at 1.157 V just before closure, and n3 stayed within 0.04 mV of its share.
+
+So a simulation of KAYPUL finds its operating point at 0 V input and ramps the cell up afterwards. `tools/opcheck.py` voids a run only on a transient fallback, not on source stepping. In the logs of the clean-clone CI run of 633688c (2026-12-22), one of 526 operating points in 137 ngspice runs came from source stepping: the ninth and last step of the whole bench's threshold bisection in slow mismatch sample 8 (storage preset 1.151 V, cell at 0 V). That step fired, and the drift works against firing. The burst bench at slow converged without stepping from its 20 mV preset; from its former 2 mV preset it had needed source stepping (section "Slow burst runs voided" below). The interval bench (`make interval`) and the crossing runs are outside CI and were not checked.
 
 ## Cause of the lag
 
