@@ -153,7 +153,7 @@ These stand in `signoff/pending` and are printed by CI.
 | ff, 70 C, 0.5 V with resistors and MIM high | the tail carries 0.72 mA and the carrier does not start. Three attempts on the tail start it there but miss elsewhere (note "Tail current at the passives crossings") |
 | ss, 0 C, 0.3 V with resistors and MIM low | the tail peaks at 1.40 mA against the 1.3 mA ceiling. The best attempt holds it to 1.12 mA, but its floor reads 0.590 mA |
 | Closure on the chain's own recharge at 0.5 V | storage closes 13.8 mV above VH against the plan's 10 mV. The best of three attempts, a slope capacitor into the comparator, closes 2.1 mV above VH on a stand-in but is not in the tree (note "Closure at the 0.5 V recharge rate: attempts") |
-| Operating point by source stepping | when ngspice finds the operating point by source stepping, the transient keeps about gmin from every node to ground. The trigger's divider runs on about 30 pA at slow and sags under it, so VH rises and at slow the trigger can fail to fire. A behavioural source that reads storage does not cause it. In the CI run of 633688c one operating point came from source stepping, the last step of the whole bench's threshold search in one slow mismatch sample, and it fired (`signoff/pending`) |
+| Operating point by source stepping | when ngspice finds the operating point by source stepping, the transient keeps about gmin from every node to ground. The trigger's divider runs on about 30 pA at slow and sags under it, so VH rises and at slow the trigger can fail to fire. A behavioural source that reads storage does not cause it. Which benches' runs fall back to it is in `signoff/pending` |
 | Skewed process corners | at fs, 70 C the timer completes no cycle and at sf, 0 C with 0.3 V input no phase forms; eight attempts are recorded (note "Clock at the skewed process corners") |
 | Whole bench | its threshold search at fast lands about 20 mV under the static threshold, and the device stress at the flip comes from a node that rings; neither has been mended |
 
