@@ -102,7 +102,7 @@ Eight attempts at a timer and phases for all five process corners are recorded i
 
 ### CI time
 
-The clean-clone `.ci/run` of commit af237f6 took 19 minutes 58 seconds and 137 CPU minutes (user plus system) on this 8-core machine with nothing else running. The landed commit 60ef68e took 25 minutes 49 seconds and 177 CPU minutes there on the same day, also alone. The range configuration and the timer's mismatch samples add about 8 CPU minutes, and the whole bench now integrates the stretch before the flip once and ends a run that cannot fire early, which saves more than that (third round of the note "Whole bench: run time against the CI budget"). A second clean-clone run, of commit 3d0cf52, which after af237f6 changes only a text helper of the temperature report, the documents and `signoff/pending`, took 19 minutes 36 seconds and 135 CPU minutes on the same machine, also alone, and every row's figure was the same. Other machines and loads have taken up to four times as long for the same CI.
+The clean-clone `.ci/run` of commit af237f6 took 19 minutes 58 seconds and 137 CPU minutes (user plus system) on this 8-core machine with nothing else running. The landed commit 60ef68e took 25 minutes 49 seconds and 177 CPU minutes there on the same day, also alone. The range configuration and the timer's mismatch samples add about 8 CPU minutes, and the whole bench now integrates the stretch before the flip once and ends a run that cannot fire early, which saves more than that (third round of the note "Whole bench: run time against the CI budget"). A second clean-clone run, of commit 3d0cf52, which after af237f6 changes only a text helper of the temperature report, the documents and `signoff/pending`, took 19 minutes 36 seconds and 135 CPU minutes on the same machine, also alone, and every row's figure was the same. On 2026-12-22, on the same machine and alone each time, the landed commit 633688c took 18 minutes 48 seconds and 130 CPU minutes, and commit b6b1da1, which after it changes only the documents and `signoff/pending`, took 21 minutes 36 seconds and 148 CPU minutes (a clean clone beside the shared lock), with every figure of the three configurations the same. The same circuits thus vary by about 14 % in CPU time from run to run. Other machines and loads have taken up to four times as long for the same CI.
 
 Other figures of the same run: the timer runs at 15.6 kHz at typical and 0.35 V, the whole chain's carrier is 2.431 GHz at typical (2.313 GHz at slow, 2.557 GHz at fast), and the drawn core covers 20,900 um2. The input dips 3.0 % at the clock edges in the whole chain at typical. The timer rate and the model's interval move with temperature: at typical and 0.35 V input the timer runs at 4.57, 15.6 and 66.6 kHz at 0, 27 and 70 C, and the interval is 39.5, 11.7 and 3.15 ms (note "Timer rate and burst interval against temperature", `make temperature`, model).
 
